@@ -1,0 +1,38 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 -160 0 0 {name=p3 lab=TAP}
+C {ipin.sym} -200 -140 0 0 {name=p4 lab=REF}
+C {opin.sym} -200 -120 0 0 {name=p5 lab=G1}
+C {opin.sym} -200 -100 0 0 {name=p6 lab=G2}
+C {ipin.sym} -200 -80 0 0 {name=p7 lab=CAL}
+C {ipin.sym} -200 -60 0 0 {name=p8 lab=CALB}
+T {series switches: about 25 ohm on, ~45 fF channel at G1} 0 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MST l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=CALB}
+C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=TAP}
+C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=G1}
+C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VSS}
+T {always on, matches S_T on the reference side} 200 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MSR l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -200 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 220 -230 0 0 {name=l6 lab=REF}
+C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=G2}
+C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=VSS}
+T {calibration short: only DC accuracy matters, kept small for G1 load} 400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MSC l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=CAL}
+C {lab_pin.sym} 420 -230 0 0 {name=l10 lab=G1}
+C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=G2}
+C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=Cwire_g1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 -230 0 0 {name=l13 lab=G1}
+C {lab_pin.sym} 600 -170 0 0 {name=l14 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=Cwire_g2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 700 -230 0 0 {name=l15 lab=G2}
+C {lab_pin.sym} 700 -170 0 0 {name=l16 lab=VSS}

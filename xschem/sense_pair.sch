@@ -1,0 +1,48 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 -160 0 0 {name=p3 lab=G1}
+C {ipin.sym} -200 -140 0 0 {name=p4 lab=G2}
+C {ipin.sym} -200 -120 0 0 {name=p5 lab=VBP}
+C {opin.sym} -200 -100 0 0 {name=p6 lab=S1}
+C {opin.sym} -200 -80 0 0 {name=p7 lab=S2}
+T {sources: long L for output resistance, ~0.7 mA each} 0 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=0.3u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=VBP}
+C {lab_pin.sym} 20 -430 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=S1}
+C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M4 l=0.3u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -400 0 0 {name=l5 lab=VBP}
+C {lab_pin.sym} 320 -430 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 320 -370 0 0 {name=l7 lab=S2}
+C {lab_pin.sym} 320 -400 0 0 {name=l8 lab=VDD}
+T {followers: body on source for unity gain, 3 um2 each} 0 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=G1}
+C {lab_pin.sym} 20 -230 0 0 {name=l10 lab=S1}
+C {lab_pin.sym} 20 -170 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 -200 0 0 {name=l12 lab=S1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M2 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -200 0 0 {name=l13 lab=G2}
+C {lab_pin.sym} 320 -230 0 0 {name=l14 lab=S2}
+C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=S2}
+T {n-well of M1 and M2 to substrate, estimate} 500 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=Cwell_s1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 -230 0 0 {name=l17 lab=S1}
+C {lab_pin.sym} 500 -170 0 0 {name=l18 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=Cwell_s2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 -230 0 0 {name=l19 lab=S2}
+C {lab_pin.sym} 600 -170 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=Cwire_s1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 700 -230 0 0 {name=l21 lab=S1}
+C {lab_pin.sym} 700 -170 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=Cwire_s2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 800 -230 0 0 {name=l23 lab=S2}
+C {lab_pin.sym} 800 -170 0 0 {name=l24 lab=VSS}
