@@ -1,0 +1,64 @@
+proberail start-up and calibration from a 1 us supply ramp
+.include $ROOT/spice/proberail.spice
+.include $ROOT/spice/cal_ctrl_cosim.spice
+.include $ROOT/benches/pad_load.spice
+
+* SUPPLY, CLOCK AND RESET
+vsup VDD 0 pwl(0 0 1u {vdd})
+vgnd VSS 0 0
+vclk CLK_S 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+rclk CLK_S CLK 25
+vrst RST_S 0 pwl(0 0 950n 0 950.05n {vdd})
+rrst RST_S RST_N 25
+
+* INPUTS
+* 40 mV step on TAP well after calibration is done
+vtap TAP_S 0 pwl(0 0 2.2u 0 2.20005u 0.04)
+rtap TAP_S TAP 25
+vref REF_S 0 0
+rref REF_S REF 25
+
+* CHIP
+xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC proberail
+xlogic VDD VSS CLK RST_N DEC D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
++ A5 A4 A3 A2 A1 A0 B5 B4 B3 B2 B1 B0 cal_ctrl_sim
+xloadt VDD OUTT VSS pad_load
+xloadr VDD OUTR VSS pad_load
+
+.control
+save v(vdd) v(outt) v(outr) v(done) i(vsup) v(xdut.xbias.sr) v(xdut.xbias.vbp)
++ v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 100p 2.35u
+
+* TIMES FROM VDD AT 90%
+meas tran vdd_end find v(vdd) at=2.1u
+let vdd_90 = 0.9*vdd_end
+let vdd_half = 0.5*vdd_end
+meas tran t90 when v(vdd)=$&vdd_90 rise=1
+meas tran t_done when v(done)=$&vdd_half rise=1
+let cal_done_us = (t_done - t90)*1e6
+
+* Bias current is read across the loop resistor, 3.2 kohm of rppd.
+let ir = v(vdd) - v(xdut.xbias.sr)
+meas tran ir_final avg ir from=2.1u to=2.2u
+let bias_error = abs(ir/ir_final - 1)
+meas tran t_bias when bias_error=0.1 fall=last
+let bias_settled_us = t_bias*1e6
+
+* A bias that settles before VDD reaches 90% counts as up at that moment.
+let bias_delay = (t_bias - t90)*1e6
+let bias_up_us = abs(bias_delay*(bias_delay gt 0))
+
+* STEP GAIN AND SUPPLY CURRENT
+let vdiff = v(outt) - v(outr)
+meas tran diff_before avg vdiff from=2.15u to=2.2u
+meas tran diff_after avg vdiff from=2.3u to=2.35u
+let step_gain_db = 20*log10((diff_after - diff_before)/0.04)
+meas tran idd avg i(vsup) from=2.15u to=2.2u
+let idd_ma = -idd*1e3
+
+let code = 32*(v(d5) gt vdd_half) + 16*(v(d4) gt vdd_half) + 8*(v(d3) gt vdd_half) + 4*(v(d2) gt vdd_half) + 2*(v(d1) gt vdd_half) + (v(d0) gt vdd_half)
+meas tran final_code find code at=2.2u
+print bias_up_us bias_settled_us cal_done_us step_gain_db idd_ma final_code
+.endc
+.end

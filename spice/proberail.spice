@@ -1,0 +1,53 @@
+* proberail top level
+.subckt proberail VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC
+
+* BIAS
+xbias VDD VSS VBP NB self_bias
+xstart VDD VSS VBP NB startup
+
+* SENSING CHAIN
+xin VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 input_switches
+xpair VDD VSS G1 G2 VBP S1 S2 sense_pair
+xdac VDD VSS VBP D5_B D4_B D3_B D2_B D1_B D0_B DB5 DB4 DB3 DB2 DB1 DB0 S1 S2 trim_dac
+xbuft VDD VSS S1 OUTT out_buffer
+xbufr VDD VSS S2 OUTR out_buffer
+
+* COMPARATOR
+xswap VSS OUTT OUTR SWAP_B SWAPB_B CMPP CMPN swap_switches
+xcmp VDD VSS CMPP CMPN CMP_CLK DEC_B comparator
+
+* LOGIC INTERFACE
+* True and complement of each control come from one input through two kit
+* cells, so both switch gates see real drivers and edges.
+xbd5 D5_B D5 VDD VSS sg13g2_buf_1
+xid5 DB5 D5 VDD VSS sg13g2_inv_1
+xbd4 D4_B D4 VDD VSS sg13g2_buf_1
+xid4 DB4 D4 VDD VSS sg13g2_inv_1
+xbd3 D3_B D3 VDD VSS sg13g2_buf_1
+xid3 DB3 D3 VDD VSS sg13g2_inv_1
+xbd2 D2_B D2 VDD VSS sg13g2_buf_1
+xid2 DB2 D2 VDD VSS sg13g2_inv_1
+xbd1 D1_B D1 VDD VSS sg13g2_buf_1
+xid1 DB1 D1 VDD VSS sg13g2_inv_1
+xbd0 D0_B D0 VDD VSS sg13g2_buf_1
+xid0 DB0 D0 VDD VSS sg13g2_inv_1
+xbcal CAL_B1 CAL VDD VSS sg13g2_buf_1
+xical CALB_B1 CAL VDD VSS sg13g2_inv_1
+xbswap SWAP_B SWAP VDD VSS sg13g2_buf_1
+xiswap SWAPB_B SWAP VDD VSS sg13g2_inv_1
+
+* Evaluate on CLK low only while CMP_EN is high; otherwise the comparator
+* rests in reset with its tail off.
+xiclk CLK_B CLK VDD VSS sg13g2_inv_1
+xgclk CMP_CLK CMP_EN CLK_B VDD VSS sg13g2_nand2_1
+xbdec DEC DEC_B VDD VSS sg13g2_buf_1
+
+* WIRE ESTIMATES
+xcwire_cal CAL_B1 VSS cparasitic C=15f
+xcwire_calb CALB_B1 VSS cparasitic C=15f
+xcwire_clk CMP_CLK VSS cparasitic C=10f
+xcwire_cmpp CMPP VSS cparasitic C=10f
+xcwire_cmpn CMPN VSS cparasitic C=10f
+xcwire_vbp VBP VSS cparasitic C=30f
+
+.ends proberail
