@@ -21,9 +21,9 @@ C {ipin.sym} -300 60 0 0 {name=p14 lab=DB1}
 C {ipin.sym} -300 80 0 0 {name=p15 lab=DB0}
 C {opin.sym} -300 100 0 0 {name=p16 lab=S1}
 C {opin.sym} -300 120 0 0 {name=p17 lab=S2}
-T {unit: L=0.5u for matching and output resistance, W sets the LSB (~4 uA)} 0 -560 0 0 0.2 0.2 {}
+T {unit: L=0.5u for matching and output resistance, W sets the LSB at ff_hot (~4 uA)} 0 -560 0 0 0.2 0.2 {}
 T {steering pairs: minimum width to keep S1 light, one per unit} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MU0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MU0 l=0.5u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -470 0 0 {name=l2 lab=N0}
 C {lab_pin.sym} 20 -530 0 0 {name=l3 lab=VDD}
@@ -38,7 +38,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=D0}
 C {lab_pin.sym} 20 -70 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 20 -130 0 0 {name=l11 lab=N0}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MU1 l=0.5u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MU1 l=0.5u w=0.85u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -500 0 0 {name=l13 lab=VBP}
 C {lab_pin.sym} 220 -470 0 0 {name=l14 lab=N1}
 C {lab_pin.sym} 220 -530 0 0 {name=l15 lab=VDD}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 180 -100 0 0 {name=l21 lab=D1}
 C {lab_pin.sym} 220 -70 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 220 -130 0 0 {name=l23 lab=N1}
 C {lab_pin.sym} 220 -100 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MU2 l=0.5u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MU2 l=0.5u w=0.85u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -500 0 0 {name=l25 lab=VBP}
 C {lab_pin.sym} 420 -470 0 0 {name=l26 lab=N2}
 C {lab_pin.sym} 420 -530 0 0 {name=l27 lab=VDD}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 380 -100 0 0 {name=l33 lab=D2}
 C {lab_pin.sym} 420 -70 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 420 -130 0 0 {name=l35 lab=N2}
 C {lab_pin.sym} 420 -100 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MU3 l=0.5u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MU3 l=0.5u w=0.85u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -500 0 0 {name=l37 lab=VBP}
 C {lab_pin.sym} 620 -470 0 0 {name=l38 lab=N3}
 C {lab_pin.sym} 620 -530 0 0 {name=l39 lab=VDD}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 580 -100 0 0 {name=l45 lab=D3}
 C {lab_pin.sym} 620 -70 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 620 -130 0 0 {name=l47 lab=N3}
 C {lab_pin.sym} 620 -100 0 0 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MU4 l=0.5u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MU4 l=0.5u w=0.85u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -500 0 0 {name=l49 lab=VBP}
 C {lab_pin.sym} 820 -470 0 0 {name=l50 lab=N4}
 C {lab_pin.sym} 820 -530 0 0 {name=l51 lab=VDD}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 780 -100 0 0 {name=l57 lab=D4}
 C {lab_pin.sym} 820 -70 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 820 -130 0 0 {name=l59 lab=N4}
 C {lab_pin.sym} 820 -100 0 0 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MU5 l=0.5u w=1u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MU5 l=0.5u w=0.85u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -500 0 0 {name=l61 lab=VBP}
 C {lab_pin.sym} 1020 -470 0 0 {name=l62 lab=N5}
 C {lab_pin.sym} 1020 -530 0 0 {name=l63 lab=VDD}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1020 -70 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 1020 -130 0 0 {name=l71 lab=N5}
 C {lab_pin.sym} 1020 -100 0 0 {name=l72 lab=VDD}
 T {fixed half scale into S2, code 32 balances} 1200 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=MUF l=0.5u w=1u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=MUF l=0.5u w=0.85u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -500 0 0 {name=l73 lab=VBP}
 C {lab_pin.sym} 1220 -470 0 0 {name=l74 lab=NF}
 C {lab_pin.sym} 1220 -530 0 0 {name=l75 lab=VDD}

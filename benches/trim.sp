@@ -1,0 +1,81 @@
+proberail trim DAC steps over all 64 codes
+.include $ROOT/spice/proberail.spice
+.include $ROOT/benches/pad_load.spice
+
+* SUPPLY AND CONTROLS
+vsup VDD 0 {vdd}
+vgnd VSS 0 0
+vclk CLK VSS 0
+vcal CAL VSS 0
+vswap SWAP VSS 0
+vcmp CMP_EN VSS 0
+vd5 D5 VSS 0
+vd4 D4 VSS 0
+vd3 D3 VSS 0
+vd2 D2 VSS 0
+vd1 D1 VSS 0
+vd0 D0 VSS 0
+
+* INPUTS AT REST
+vtap TAP_S 0 0
+rtap TAP_S TAP 25
+vref REF_S 0 0
+rref REF_S REF 25
+
+xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC proberail
+xloadt VDD OUTT VSS pad_load
+xloadr VDD OUTR VSS pad_load
+
+.control
+op
+let supply = v(vdd)
+setplot const
+let supply = op1.supply
+let diff = vector(64)
+let diff_high = 0
+let diff_low = 0
+
+* GAIN AT CODE 32
+* D5 alone high, TAP moved 5 mV either side of REF
+alter @vd5[dc] = supply
+alter @vtap[dc] = 0.005
+op
+let const.diff_high = v(outt) - v(outr)
+alter @vtap[dc] = -0.005
+op
+let const.diff_low = v(outt) - v(outr)
+alter @vtap[dc] = 0
+setplot const
+let gain = (diff_high - diff_low)/0.01
+
+* ALL CODES
+let code = 0
+while code < 64
+  let b5 = supply*(floor(code/32) - 2*floor(code/64))
+  let b4 = supply*(floor(code/16) - 2*floor(code/32))
+  let b3 = supply*(floor(code/8) - 2*floor(code/16))
+  let b2 = supply*(floor(code/4) - 2*floor(code/8))
+  let b1 = supply*(floor(code/2) - 2*floor(code/4))
+  let b0 = supply*(code - 2*floor(code/2))
+  alter @vd5[dc] = b5
+  alter @vd4[dc] = b4
+  alter @vd3[dc] = b3
+  alter @vd2[dc] = b2
+  alter @vd1[dc] = b1
+  alter @vd0[dc] = b0
+  op
+  let const.diff[const.code] = v(outt) - v(outr)
+  let const.code = const.code + 1
+end
+setplot const
+
+* STEPS REFERRED TO THE INPUT
+let steps = (diff[1,63] - diff[0,62])/gain*1e3
+let gain_db = 20*log10(gain)
+let lsb_mv = (diff[63] - diff[0])/63/gain*1e3
+let span_mv = (diff[63] - diff[0])/2/gain*1e3
+let step_max_mv = vecmax(steps)
+let step_min_mv = vecmin(steps)
+print gain_db lsb_mv span_mv step_max_mv step_min_mv
+.endc
+.end
