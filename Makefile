@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic test clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -17,6 +17,9 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+test: all
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -1,18 +1,40 @@
-proberail comparator decision and hold through the reset phase
-* The comparator alone, clocked at 100 MHz. Each evaluation sees one input
-* difference of the list below, set 100 ps after the rising edge before it.
+proberail comparator decisions, hold through the reset phase and input offset
+* The comparator alone, clocked at 100 MHz. Each input difference is set
+* 100 ps after a rising edge and decided in the low phase that follows.
+
+.param vcm=0.15
+.param period=10n edge=50p
+.param stair_start=105.1n stair_step=0.2m stair_half=16
+.func stair_level(n) {stair_step*(stair_half - abs(2*stair_half - n))}
+.func stair_count(t) {floor((t - stair_start)/period)}
+.func stair_index(t) {min(stair_count(t), 4*stair_half)}
+.func stair_before(n) {n < 1 ? 0 : stair_level(n - 1)}
+.func stair_ramp(t) {stair_count(t) > 4*stair_half ? 1 : min(1, (t - stair_start - period*stair_count(t))/edge)}
 
 * SUPPLY AND CLOCK
 vsup VDD 0 {vdd}
 vgnd VSS 0 0
-vclk CLK_S 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vclk CLK_S 0 pulse(0 {vdd} 5n {edge} {edge} 4.95n {period})
 rclk CLK_S CLK 25
 
-* INPUTS AROUND 150 MV THROUGH 25 OHM
+* STEP TESTS
 * differences in mV: 50 -50 2 -2 0.5 -0.5 50 -0.5 -50 0.5
-vinp INP_S 0 pwl(0 0.175 15.1n 0.175 15.15n 0.125 25.1n 0.125 25.15n 0.151 35.1n 0.151 35.15n 0.149 45.1n 0.149 45.15n 0.15025 55.1n 0.15025 55.15n 0.14975 65.1n 0.14975 65.15n 0.175 75.1n 0.175 75.15n 0.14975 85.1n 0.14975 85.15n 0.125 95.1n 0.125 95.15n 0.15025)
+vsteps STEP_DIFF 0 pwl(0 50m 15.1n 50m 15.15n -50m 25.1n -50m 25.15n 2m 35.1n 2m 35.15n -2m
++ 45.1n -2m 45.15n 0.5m 55.1n 0.5m 55.15n -0.5m 65.1n -0.5m 65.15n 50m 75.1n 50m 75.15n -0.5m
++ 85.1n -0.5m 85.15n -50m 95.1n -50m 95.15n 0.5m 105.1n 0.5m 105.15n 0)
+
+* OFFSET STAIRCASE
+* One level per cycle, stair_step apart, from -stair_half steps up to
+* +stair_half steps and back down, so that the upward and downward trip
+* points give offset and hysteresis. Each level moves on a 50 ps ramp.
+bstair STAIR 0 v = time < stair_start ? 0 :
++ stair_before(stair_index(time))
++ + (stair_level(stair_index(time)) - stair_before(stair_index(time)))*stair_ramp(time)
+
+* INPUTS AROUND THE COMMON MODE THROUGH 25 OHM
+binp INP_S 0 v = vcm + 0.5*(v(STEP_DIFF) + v(STAIR))
 rinp INP_S INP 25
-vinn INN_S 0 pwl(0 0.125 15.1n 0.125 15.15n 0.175 25.1n 0.175 25.15n 0.149 35.1n 0.149 35.15n 0.151 45.1n 0.151 45.15n 0.14975 55.1n 0.14975 55.15n 0.15025 65.1n 0.15025 65.15n 0.125 75.1n 0.125 75.15n 0.15025 85.1n 0.15025 85.15n 0.175 95.1n 0.175 95.15n 0.14975)
+binn INN_S 0 v = vcm - 0.5*(v(STEP_DIFF) + v(STAIR))
 rinn INN_S INN 25
 * swap switch and wire at each input
 cinp INP VSS 20f
@@ -23,43 +45,95 @@ xdut VDD VSS INP INN CLK DEC comparator
 cdec DEC VSS 10f
 
 .control
-save v(vdd) v(clk) v(dec) v(inp) v(inn)
-tran 10p 110n
-let expected = vector(10)
-let expected[0] = 1
-let expected[1] = 0
-let expected[2] = 1
-let expected[3] = 0
-let expected[4] = 1
-let expected[5] = 0
-let expected[6] = 1
-let expected[7] = 0
-let expected[8] = 0
-let expected[9] = 1
+save v(vdd) v(dec) v(step_diff) v(stair)
+tran 10p 760n
+let t_end = time[length(time) - 1]
+if t_end lt 759.9e-9
+  echo "comparator: transient stopped at $&t_end s"
+  quit 1
+end
 
-* DEC JUST AFTER EACH RISING EDGE AND AT THE END OF THE HIGH PHASE
-meas tran supply find v(vdd) at=1n
+* UNIFORM GRID FOR READING DEC
+* The staircase has 4*stair_half + 1 levels after the ten step tests.
+linearize v(vdd) v(dec) v(step_diff) v(stair)
+let t_step = 10e-12
+let cycles = 75
+let tests = 10
+let supply = v(vdd)[floor(1e-9/t_step + 0.5)]
 let half = 0.5*supply
-let errors = 0
+
+* DEC AFTER EACH RISING EDGE AND AT THE END OF THE HIGH PHASE
+* The difference decided in cycle c sits at the inputs until 15.1 ns + c*10 ns.
+let bits = vector(cycles)
+let diffs = vector(cycles)
 let unstable = 0
-let k = 0
-while k < 10
-  let t_early = 15.3e-9 + 10e-9*k
-  let t_late = 19.9e-9 + 10e-9*k
-  meas tran dec_early find v(dec) at=$&t_early
-  meas tran dec_late find v(dec) at=$&t_late
-  let bit_early = dec_early gt half
-  let bit_late = dec_late gt half
+let c = 0
+while c < cycles
+  let i_early = floor((15.3e-9 + 10e-9*c)/t_step + 0.5)
+  let i_late = floor((19.9e-9 + 10e-9*c)/t_step + 0.5)
+  let i_decided = floor((14.9e-9 + 10e-9*c)/t_step + 0.5)
+  let bit_early = v(dec)[i_early] gt half
+  let bit_late = v(dec)[i_late] gt half
   if bit_early ne bit_late
     let unstable = unstable + 1
   end
-  if bit_early ne expected[k]
+  let bits[c] = bit_early
+  let diffs[c] = v(step_diff)[i_decided] + v(stair)[i_decided]
+  let c = c + 1
+end
+let dec_stable = (unstable eq 0)
+
+* STEP TEST ERRORS
+let errors = 0
+let c = 0
+while c < tests
+  let difference = diffs[c]
+  if abs(difference) lt 0.4e-3
+    echo "comparator: step difference $&difference V is not a test level"
+    quit 1
+  end
+  if bits[c] ne (diffs[c] gt 0)
     let errors = errors + 1
   end
-  let k = k + 1
+  let c = c + 1
 end
 let dec_errors = errors
-let dec_stable = (unstable eq 0)
-print dec_errors dec_stable
+
+* TRIP POINTS OF THE STAIRCASE
+* A ramp with more than one change of DEC, or none, gives no trip point, so
+* the offset is not printed when it lies outside the staircase.
+let top = tests + (cycles - tests - 1)/2
+let trip_up = 0
+let trip_down = 0
+let changes_up = 0
+let changes_down = 0
+let c = tests + 1
+while c < cycles
+  if bits[c] ne bits[c - 1]
+    let trip = 0.5*(diffs[c] + diffs[c - 1])
+    if c le top
+      let changes_up = changes_up + 1
+      let trip_up = trip
+      let rising = bits[c]
+    else
+      let changes_down = changes_down + 1
+      let trip_down = trip
+      let falling = bits[c] eq 0
+    end
+  end
+  let c = c + 1
+end
+let valid = (changes_up eq 1) and (changes_down eq 1)
+if valid
+  let valid = rising and falling
+end
+if valid
+  let offset_mv = 0.5*(trip_up + trip_down)*1e3
+  let hysteresis_mv = (trip_up - trip_down)*1e3
+  print dec_errors dec_stable offset_mv hysteresis_mv
+else
+  echo "comparator: no single trip point, $&changes_up changes up and $&changes_down down"
+  print dec_errors dec_stable
+end
 .endc
 .end

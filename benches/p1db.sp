@@ -47,12 +47,12 @@ while k < 8
   let tone = amplitude[k]
   alter @vtap[sin] = [ 0 $&tone 100meg ]
   tran 10p 40n
-  let vd = v(outt) - v(outr)
-  let in_phase = vd*sin(2*pi*1e8*time)
-  let quadrature = vd*cos(2*pi*1e8*time)
-  meas tran sum_i integ in_phase from=20n to=40n
-  meas tran sum_q integ quadrature from=20n to=40n
-  let const.gain[const.k] = 1e8*sqrt(sum_i^2 + sum_q^2)/const.tone
+  let tone_signal = v(outt) - v(outr)
+  let tone_freq = 1e8
+  let window_start = 20e-9
+  let window_stop = 40e-9
+  source $ROOT/benches/measure/tone_amplitude.ctl
+  let const.gain[const.k] = tone_amplitude/const.tone
   if const.k = 1
     meas tran min_t min v(outt) from=20n to=40n
     meas tran min_r min v(outr) from=20n to=40n
@@ -63,30 +63,14 @@ while k < 8
 end
 setplot const
 
-* 1 DB POINT BY LINEAR INTERPOLATION
-let compression = 20*log10(gain/gain[0])
-let p1db_mv = 0
-let found = 0
-let k = 1
-while k < 8
-  if found = 0
-    if compression[k] < -1
-      let slope = (amplitude[k] - amplitude[k-1])/(compression[k] - compression[k-1])
-      let p1db_mv = 1e3*(amplitude[k-1] + slope*(-1 - compression[k-1]))
-      let found = 1
-    end
-  end
-  let k = k + 1
-end
-print compression
+* 1 DB POINT
+source $ROOT/benches/measure/compression_point.ctl
+print compression_db
 let out_min_mv = out_min_t*1e3
 print out_min_mv
 let out_min_mv = out_min_r*1e3
 print out_min_mv
-if found = 1
-  print p1db_mv
-else
-  echo no 1 dB point up to 800 mV
-end
+let p1db_mv = compression_input*1e3
+print p1db_mv
 .endc
 .end
