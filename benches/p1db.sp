@@ -1,30 +1,11 @@
 proberail input compression with a 100 MHz tone on TAP
-.include $ROOT/spice/proberail.spice
-.include $ROOT/benches/pad_load.spice
-
-* SUPPLY AND CONTROLS
-vsup VDD 0 {vdd}
-vgnd VSS 0 0
-vclk CLK VSS 0
-vcal CAL VSS 0
-vswap SWAP VSS 0
-vcmp CMP_EN VSS 0
-vd5 D5 VSS {vdd}
-vd4 D4 VSS 0
-vd3 D3 VSS 0
-vd2 D2 VSS 0
-vd1 D1 VSS 0
-vd0 D0 VSS 0
+.include $ROOT/benches/chain_static.spice
 
 * TONE ON TAP THROUGH 25 OHM
 vtap TAP_S 0 sin(0 0.01 100meg)
 rtap TAP_S TAP 25
 vref REF_S 0 0
 rref REF_S REF 25
-
-xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC proberail
-xloadt VDD OUTT VSS pad_load
-xloadr VDD OUTR VSS pad_load
 
 .control
 setplot const

@@ -1,0 +1,24 @@
+* whole chain at a fixed trim code with the comparator at rest
+.include $ROOT/spice/proberail.spice
+.include $ROOT/benches/pad_load.spice
+
+* SUPPLY
+vsup VDD 0 {vdd}
+vgnd VSS 0 0
+
+* CONTROLS AT CODE 32, CALIBRATION OFF
+vclk CLK VSS 0
+vcal CAL VSS 0
+vswap SWAP VSS 0
+vcmp CMP_EN VSS 0
+vd5 D5 VSS {vdd}
+vd4 D4 VSS 0
+vd3 D3 VSS 0
+vd2 D2 VSS 0
+vd1 D1 VSS 0
+vd0 D0 VSS 0
+
+* CHIP AND PAD LOADS
+xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC proberail
+xloadt VDD OUTT VSS pad_load
+xloadr VDD OUTR VSS pad_load
