@@ -33,8 +33,13 @@ xbd0 D0_B D0 VDD VSS sg13g2_buf_1
 xid0 DB0 D0 VDD VSS sg13g2_inv_1
 xbcal CAL_B1 CAL VDD VSS sg13g2_buf_1
 xical CALB_B1 CAL VDD VSS sg13g2_inv_1
-xbswap SWAP_B SWAP VDD VSS sg13g2_buf_1
-xiswap SWAPB_B SWAP VDD VSS sg13g2_inv_1
+
+* The crossbar connects the comparator only while CMP_EN is high, so after
+* calibration the pads carry no comparator input load.
+xicmp CMP_ENB CMP_EN VDD VSS sg13g2_inv_1
+xiswap SWAP_N SWAP VDD VSS sg13g2_inv_1
+xnswap SWAP_B CMP_ENB SWAP_N VDD VSS sg13g2_nor2_1
+xnstraight SWAPB_B CMP_ENB SWAP VDD VSS sg13g2_nor2_1
 
 * Evaluate on CLK low only while CMP_EN is high; otherwise the comparator
 * rests in reset with its tail off.
