@@ -28,8 +28,8 @@ First review
      - The unit current is sized at ff_hot (0.85 um by 0.5 um). The step is
        0.86 mV at tt, 1.06 mV at ff_hot and 0.68 mV at ss_cold. The span is
        reported, not held to 40 mV.
-     - bench trim at every corner (row trim_lsb). The sf, fs and crossed
-       passive runs are still open (pending).
+     - bench trim at every corner (row trim_lsb); ``make crossings`` at the
+       sf, fs and crossed passive corners, 1.02 mV at worst
    * - 2
      - Rounded mean of two floor searches lies between one LSB below and half
        an LSB above the null, which with DNL can exceed 1.5 mV.
@@ -52,9 +52,11 @@ First review
      - Output level at sf and -20 C falls near 88 mV at code 32 and the low
        point under a 120 mV peak near 28 mV.
      - blocks level_low and compression_headroom at a skewed crossing
-     - Level centred at 150 mV at tt (149 mV measured). The skewed crossings
-       are still to be run.
-     - benches dc and p1db at every corner; crossings pending
+     - Level centred at 150 mV at tt (149 mV measured). The crossing runs
+       confirm the case: 76.5 mV at code 0 at sf, 1.08 V, -20 C, and 40.2 mV
+       under a 120 mV peak. It stays open.
+     - benches dc and p1db at every corner; ``make crossings`` outside CI;
+       pending row crossing_level_sf_cold
    * - 5
      - Search range at ss_cold. A 2 mV comparator offset sigma plus the raw
        offset saturates a search inside the +-18 mV span.
