@@ -2,6 +2,7 @@ proberail comparator decisions, hold through the reset phase and input offset
 * The comparator alone, clocked at 100 MHz. Each input difference is set
 * 100 ps after a rising edge and decided in the low phase that follows.
 
+* TIMING AND STAIRCASE
 .param vcm=0.15
 .param period=10n edge=50p
 .param stair_start=105.1n stair_step=0.2m stair_half=16
@@ -46,7 +47,8 @@ cdec DEC VSS 10f
 
 .control
 save v(vdd) v(dec) v(step_diff) v(stair)
-tran 10p 760n
+* A 50 ps step gives the same trip points as 10 ps in a third of the time.
+tran 50p 760n
 let t_end = time[length(time) - 1]
 if t_end lt 759.9e-9
   echo "comparator: transient stopped at $&t_end s"
@@ -54,30 +56,34 @@ if t_end lt 759.9e-9
 end
 
 * UNIFORM GRID FOR READING DEC
-* The staircase has 4*stair_half + 1 levels after the ten step tests.
+* The cycle count and stop time follow stair_half: ten step tests, then
+* 4*stair_half + 1 staircase levels.
 linearize v(vdd) v(dec) v(step_diff) v(stair)
-let t_step = 10e-12
+let t_step = 50e-12
 let cycles = 75
 let tests = 10
 let supply = v(vdd)[floor(1e-9/t_step + 0.5)]
 let half = 0.5*supply
 
-* DEC AFTER EACH RISING EDGE AND AT THE END OF THE HIGH PHASE
-* The difference decided in cycle c sits at the inputs until 15.1 ns + c*10 ns.
+* DEC AT THE END OF EACH LOW PHASE AND THROUGH THE HIGH PHASE
+* The logic samples DEC on the rising edge, so the decision is read 100 ps
+* before it and must hold until the next falling edge.
 let bits = vector(cycles)
 let diffs = vector(cycles)
 let unstable = 0
 let c = 0
 while c < cycles
+  let i_decided = floor((14.9e-9 + 10e-9*c)/t_step + 0.5)
   let i_early = floor((15.3e-9 + 10e-9*c)/t_step + 0.5)
   let i_late = floor((19.9e-9 + 10e-9*c)/t_step + 0.5)
-  let i_decided = floor((14.9e-9 + 10e-9*c)/t_step + 0.5)
-  let bit_early = v(dec)[i_early] gt half
-  let bit_late = v(dec)[i_late] gt half
-  if bit_early ne bit_late
+  let bit = v(dec)[i_decided] gt half
+  if (v(dec)[i_early] gt half) ne bit
     let unstable = unstable + 1
   end
-  let bits[c] = bit_early
+  if (v(dec)[i_late] gt half) ne bit
+    let unstable = unstable + 1
+  end
+  let bits[c] = bit
   let diffs[c] = v(step_diff)[i_decided] + v(stair)[i_decided]
   let c = c + 1
 end
@@ -92,17 +98,31 @@ while c < tests
     echo "comparator: step difference $&difference V is not a test level"
     quit 1
   end
-  if bits[c] ne (diffs[c] gt 0)
+  if bits[c] ne (difference gt 0)
     let errors = errors + 1
   end
   let c = c + 1
 end
 let dec_errors = errors
 
+* STAIRCASE SHAPE
+let top = tests + (cycles - tests - 1)/2
+let c = tests + 1
+while c < cycles
+  let rise = diffs[c] - diffs[c - 1]
+  if c gt top
+    let rise = -rise
+  end
+  if rise lt 0.1e-3
+    echo "comparator: staircase level $&c does not step by stair_step"
+    quit 1
+  end
+  let c = c + 1
+end
+
 * TRIP POINTS OF THE STAIRCASE
 * A ramp with more than one change of DEC, or none, gives no trip point, so
-* the offset is not printed when it lies outside the staircase.
-let top = tests + (cycles - tests - 1)/2
+* no offset is printed when it lies outside the staircase.
 let trip_up = 0
 let trip_down = 0
 let changes_up = 0
@@ -127,9 +147,10 @@ let valid = (changes_up eq 1) and (changes_down eq 1)
 if valid
   let valid = rising and falling
 end
+* Trip points sit on a 0.1 mV grid; rounding to 1 uV drops the float residue.
 if valid
-  let offset_mv = 0.5*(trip_up + trip_down)*1e3
-  let hysteresis_mv = (trip_up - trip_down)*1e3
+  let offset_mv = floor(0.5*(trip_up + trip_down)*1e6 + 0.5)/1e3
+  let hysteresis_mv = floor((trip_up - trip_down)*1e6 + 0.5)/1e3
   print dec_errors dec_stable offset_mv hysteresis_mv
 else
   echo "comparator: no single trip point, $&changes_up changes up and $&changes_down down"
