@@ -46,22 +46,29 @@ applies the rounded mean of the two codes.
 
 Figures from one `signoff run signoff/proberail.toml` on the schematic
 netlists (no layout is drawn yet), worst value over the three corners tt,
-ss_cold and ff_hot, and over 10 mismatch samples where the row has them.
+ss_cold and ff_hot, and over 10 mismatch samples at each corner where the row
+has them.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | step gain of the whole chain after calibration | -10 dB min | -5.9 dB | ss_cold |
 | midband gain | -10 dB min | -6.1 dB | ss_cold |
-| -3 dB bandwidth | 2 GHz min | 2.21 GHz | ss_cold |
+| -3 dB bandwidth | 2 GHz min | 2.24 GHz | ss_cold |
 | input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 259 uV | ff_hot |
+| offset after calibration | +-1.5 mV | -0.78 mV | ff_hot |
+| offset before trim (reported) | | 14.4 mV | |
 | output DC level | 90 to 250 mV | 99.6 to 208 mV | ss_cold, ff_hot |
 | input 1 dB compression, 100 MHz | 120 mV min | 349 mV | ss_cold |
 | output minimum at 120 mV peak | 40 mV min | 58 mV | ss_cold |
 | trim LSB | 1.3 mV max | 1.06 mV | ff_hot |
 | calibration time after VDD at 90% | 2 us max | 1.23 us | all |
 | supply current at tt | 12 mA max | 7.4 mA | tt |
-| offset after calibration | +-1.5 mV | 10.1 mV, not met | ff_hot |
 | common-mode rejection, 100 MHz (stretch, no mismatch) | 30 dB | 88 dB | ss_cold |
+
+The self-bias is within 10% of its final current 0.82 us into the ramp, so
+before VDD reaches 90%, and the bias row reads 0 us. The trim span is +-27 mV
+at tt, +-21 mV at ss_cold and +-33 mV at ff_hot (bench trim). The skewed
+corners, run outside CI, are in doc/crossings.rst, where one case fails.
 
 Rows that are not met and parts that are not built stand in
 signoff/pending, which CI prints.
@@ -69,12 +76,13 @@ signoff/pending, which CI prints.
 ### CPU time
 
 Measured with `time signoff sim signoff/proberail.toml BENCH --corner tt`
-on this machine, one ngspice thread per run:
+(`--samples 0` for the offset bench) on this machine, one ngspice thread per
+run, with the logic in Verilator through d_cosim:
 
-| Bench | CPU time | Budget |
-|---|---|---|
-| startup (2.35 us of the whole chain with the logic acting) | 75 s | 5 min |
-| offset, one mismatch sample (1.5 us) | 62 s | 3 min |
+| Bench | Simulated time | CPU time | Budget |
+|---|---|---|---|
+| startup, whole chain from a 1 us supply ramp | 2.35 us | 115 s | 5 min |
+| offset, one sample with the supply settled | 1.5 us | 93 s | 3 min |
 
 ## Tools
 
