@@ -9,10 +9,11 @@ effective comparator offset of 8 to 13 mV at its inputs, against a target
 of 1 mV sigma. The calibrated offset missed 1.5 mV in 3 of 10 samples.
 
 Cause: the first cut was sized from the threshold mismatch of the input
-pair alone. The kit's mismatch model also varies each device's width and
-length by a fixed amount (4 nm and 2 nm), which weighs most on short and
-narrow devices, and the latch and reset devices carried their own offsets
-into the decision. The first cut was not measured on a bench of its own.
+pair alone and was never measured on a bench of its own. The kit's mismatch
+model also varies each device's width and length by a fixed amount (4 nm
+and 2 nm), which weighs most on short and narrow devices such as the latch
+and reset switches. We did not separate the share of each device in the
+first cut.
 
 Fix: the comparator bench now measures the comparator's own offset and
 hysteresis with a slow staircase, held by the project row
