@@ -17,8 +17,9 @@ first cut.
 
 Fix: the comparator bench now measures the comparator's own offset and
 hysteresis with a slow staircase, held by the project row
-comparator_offset over 10 mismatch samples. The resized cell (two 80 um by
+comparator_offset over 10 mismatch samples. The resized cell (four 40 um by
 0.5 um input devices a side, MOS capacitors on the integration nodes, longer
-latch and reset devices and its own clock buffer) holds 0.57 mV sigma at tt,
+latch and reset devices, inverters between the StrongARM outputs and the NOR
+latch, and its own clock buffer) holds 0.57 mV sigma at tt,
 with hysteresis of at most one 0.2 mV stair step. A remaining swap-dependent
 error in the chain had its own cause, in the crossbar.
