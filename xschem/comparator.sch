@@ -33,7 +33,7 @@ C {lab_pin.sym} -230 -130 0 0 {name=l14 lab=CLK_BUF}
 C {lab_pin.sym} -230 -70 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} -230 -100 0 0 {name=l16 lab=VSS}
 T {tail 8u/0.13u: a strong switch, so the pair sets the current;} 300 -700 0 0 0.2 0.2 {}
-T {0.2 mV is decided in 3.7 ns at ss_cold} 300 -680 0 0 0.2 0.2 {}
+T {0.2 mV is decided in 3.6 ns at ss_cold} 300 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -600 0 0 {name=l17 lab=CLK_BUF}
 C {lab_pin.sym} 320 -570 0 0 {name=l18 lab=TAIL}
@@ -121,8 +121,8 @@ C {lab_pin.sym} 1500 -400 0 0 {name=l73 lab=XN}
 C {lab_pin.sym} 1540 -370 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 1540 -430 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 1540 -400 0 0 {name=l76 lab=VDD}
-T {XP/XN reset 4u/0.25u: clears node and cap} 1400 -300 0 0 0.2 0.2 {}
-T {in about 1 ns at ss_cold} 1400 -280 0 0 0.2 0.2 {}
+T {XP/XN reset 4u/0.25u: node and cap below} 1400 -300 0 0 0.2 0.2 {}
+T {3 mV within 2 ns at ss_cold} 1400 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=M7 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -200 0 0 {name=l77 lab=CLK_BUF}
 C {lab_pin.sym} 1420 -230 0 0 {name=l78 lab=XP}
