@@ -9,8 +9,8 @@ effective comparator offset of 8 to 13 mV at its inputs, against a target
 of 1 mV sigma. The calibrated offset missed 1.5 mV in 3 of 10 samples.
 
 Cause: the first cut was sized from the threshold mismatch of the input
-pair alone and was never measured on a bench of its own. Measured alone
-afterwards over 16 mismatch seeds, its offset spread from -12.8 to +9.8 mV
+pair alone and was never measured on a bench of its own. Measured alone in
+scratch runs afterwards over 16 mismatch seeds, its offset spread from -12.8 to +9.8 mV
 (about 7 mV rms). With mismatch on one group at a time the shares were 1.6 mV
 for the input pair, 3.0 mV for the PMOS latch, 4.2 mV for the NMOS latch and
 1.8 mV for the resets. The pair ran in strong inversion and fell into
