@@ -53,6 +53,15 @@ xcwire_calb CALB_B1 VSS cparasitic C=15f
 xcwire_clk CMP_CLK VSS cparasitic C=10f
 xcwire_cmpp CMPP VSS cparasitic C=10f
 xcwire_cmpn CMPN VSS cparasitic C=10f
-xcwire_vbp VBP VSS cparasitic C=30f
+xcwire_vbp VBP VSS cparasitic C=50f
+xcwire_s1 S1 VSS cparasitic C=10f
+xcwire_s2 S2 VSS cparasitic C=10f
+
+* N-WELL ESTIMATES
+* Magic's extraction gives no n-well capacitance, so the wells of M1 and M2,
+* which sit on S1 and S2, are loaded here in both the schematic and the
+* extracted runs.
+xcwell_s1 S1 VSS cparasitic C=20f
+xcwell_s2 S2 VSS cparasitic C=20f
 
 .ends proberail

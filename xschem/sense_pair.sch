@@ -33,16 +33,3 @@ C {lab_pin.sym} 280 -200 0 0 {name=l13 lab=G2}
 C {lab_pin.sym} 320 -230 0 0 {name=l14 lab=S2}
 C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=S2}
-T {n-well of M1 and M2 to substrate, estimate} 500 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=Cwell_s1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 500 -230 0 0 {name=l17 lab=S1}
-C {lab_pin.sym} 500 -170 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=Cwell_s2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 -230 0 0 {name=l19 lab=S2}
-C {lab_pin.sym} 600 -170 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=Cwire_s1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 -230 0 0 {name=l21 lab=S1}
-C {lab_pin.sym} 700 -170 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=Cwire_s2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 0 {name=l23 lab=S2}
-C {lab_pin.sym} 800 -170 0 0 {name=l24 lab=VSS}
