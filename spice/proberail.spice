@@ -8,7 +8,7 @@ xstart VDD VSS VBP NB startup
 * SENSING CHAIN
 xin VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 input_switches
 xpair VDD VSS G1 G2 VBP S1 S2 sense_pair
-xdac VDD VSS VBP D5_B D4_B D3_B D2_B D1_B D0_B DB5 DB4 DB3 DB2 DB1 DB0 S1 S2 trim_dac
+xdac VDD VSS VBP D5_B D4_B D3_B D2_B D1_B D0_B DB5 DB4 DB3 DB2 DB1 DB0 SHIFT_B SWAP_B S1 S2 trim_dac
 xbuft VDD VSS S1 OUTT out_buffer
 xbufr VDD VSS S2 OUTR out_buffer
 
@@ -41,6 +41,11 @@ xiswap SWAP_N SWAP VDD VSS sg13g2_inv_1
 xnswap SWAP_B CMP_ENB SWAP_N VDD VSS sg13g2_nor2_1
 xnstraight SWAPB_B CMP_ENB SWAP VDD VSS sg13g2_nor2_1
 
+* The DAC's centre unit joins S2 only during the swapped search. That moves
+* the search's null half a step up, so the rounded mean of the two floor
+* searches lands within half a step of the null instead of up to one below.
+xishift SHIFT_B SWAP_B VDD VSS sg13g2_inv_1
+
 * Evaluate on CLK low only while CMP_EN is high; otherwise the comparator
 * rests in reset with its tail off.
 xiclk CLK_B CLK VDD VSS sg13g2_inv_1
@@ -48,6 +53,7 @@ xgclk CMP_CLK CMP_EN CLK_B VDD VSS sg13g2_nand2_1
 xbdec DEC DEC_B VDD VSS sg13g2_buf_1
 
 * WIRE ESTIMATES
+* Wires between blocks, which no drawn block holds
 xcwire_cal CAL_B1 VSS cparasitic C=15f
 xcwire_calb CALB_B1 VSS cparasitic C=15f
 xcwire_clk CMP_CLK VSS cparasitic C=10f
@@ -58,10 +64,10 @@ xcwire_s1 S1 VSS cparasitic C=10f
 xcwire_s2 S2 VSS cparasitic C=10f
 
 * N-WELL ESTIMATES
-* Magic's extraction gives no n-well capacitance, so the wells of M1 and M2,
-* which sit on S1 and S2, are loaded here in both the schematic and the
-* extracted runs.
-xcwell_s1 S1 VSS cparasitic C=20f
-xcwell_s2 S2 VSS cparasitic C=20f
+* Magic's extraction gives no n-well capacitance, so the kit's n-well junction
+* stands for the two wells of each follower, sized to the drawn ones (each
+* 19.35 um2 with 18.09 um of edge), in both the schematic and extracted runs.
+xwell_s1 S1 VSS ddnwpsub w=5.575u l=3.47u mf=2
+xwell_s2 S2 VSS ddnwpsub w=5.575u l=3.47u mf=2
 
 .ends proberail
