@@ -89,71 +89,10 @@ while c < cycles
 end
 let dec_stable = (unstable eq 0)
 
-* STEP TEST ERRORS
-let errors = 0
-let c = 0
-while c < tests
-  let difference = diffs[c]
-  if abs(difference) lt 0.4e-3
-    echo "comparator: step difference $&difference V is not a test level"
-    quit 1
-  end
-  if bits[c] ne (difference gt 0)
-    let errors = errors + 1
-  end
-  let c = c + 1
-end
-let dec_errors = errors
-
-* STAIRCASE SHAPE
-let top = tests + (cycles - tests - 1)/2
-let c = tests + 1
-while c < cycles
-  let rise = diffs[c] - diffs[c - 1]
-  if c gt top
-    let rise = -rise
-  end
-  if rise lt 0.1e-3
-    echo "comparator: staircase level $&c does not step by stair_step"
-    quit 1
-  end
-  let c = c + 1
-end
-
-* TRIP POINTS OF THE STAIRCASE
-* A ramp with more than one change of DEC, or none, gives no trip point, so
-* no offset is printed when it lies outside the staircase.
-let trip_up = 0
-let trip_down = 0
-let changes_up = 0
-let changes_down = 0
-let c = tests + 1
-while c < cycles
-  if bits[c] ne bits[c - 1]
-    let trip = 0.5*(diffs[c] + diffs[c - 1])
-    if c le top
-      let changes_up = changes_up + 1
-      let trip_up = trip
-      let rising = bits[c]
-    else
-      let changes_down = changes_down + 1
-      let trip_down = trip
-      let falling = bits[c] eq 0
-    end
-  end
-  let c = c + 1
-end
-let valid = (changes_up eq 1) and (changes_down eq 1)
-if valid
-  let valid = rising and falling
-end
-* Trip points sit on a 0.1 mV grid; rounding to 1 uV drops the float residue.
-if valid
-  let offset_mv = floor(0.5*(trip_up + trip_down)*1e6 + 0.5)/1e3
-  let hysteresis_mv = floor((trip_up - trip_down)*1e6 + 0.5)/1e3
+source $ROOT/benches/measure/comparator_trips.ctl
+if trips_valid
   print dec_errors dec_stable offset_mv hysteresis_mv
 else
-  echo "comparator: no single trip point, $&changes_up changes up and $&changes_down down"
   print dec_errors dec_stable
 end
 .endc

@@ -25,7 +25,26 @@ xlogic VDD VSS CLK RST_N DEC D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
 xloadt VDD OUTT VSS pad_load
 xloadr VDD OUTR VSS pad_load
 
+* NOISE AT ONE PAD
+* The chain's output noise is lumped into one white current into OUTT, held
+* 250 ps a value so that it reaches 2 GHz. Its size comes from .noise and
+* the output impedance at the operating point, and the run's seed draws it.
+.param noise_current=0
+inoise VSS OUTT dc 0 ac 1 trrandom(2 250p 0 {noise_current} 0)
+
 .control
+* NOISE SIZE AT THE OPERATING POINT
+op
+ac lin 1 10meg 10meg
+let z_out_ohm = mag(v(outt) - v(outr))
+noise v(outt, outr) inoise dec 20 1meg 2g
+setplot noise2
+let noise_out_uv = onoise_total*1e6
+setplot const
+let noise_amps = noise2.onoise_total/ac1.z_out_ohm
+alterparam noise_current = $&noise_amps
+reset
+
 save v(vdd) v(outt) v(outr) v(done) v(range) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 tran 100p 1.5u
@@ -56,5 +75,6 @@ meas tran code_b find b_vec at=1.35u
 meas tran range_level find v(range) at=1.35u
 let range = range_level gt half
 print offset_mv raw_offset_mv code_a code_b code range gain_db done_us
+print noise2.noise_out_uv ac1.z_out_ohm
 .endc
 .end

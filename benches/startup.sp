@@ -26,7 +26,7 @@ xloadt VDD OUTT VSS pad_load
 xloadr VDD OUTR VSS pad_load
 
 .control
-save v(vdd) v(outt) v(outr) v(done) i(vsup) v(xdut.xbias.sr) v(xdut.xbias.vbp)
+save v(vdd) v(outt) v(outr) v(done) i(vsup) v(xdut.xbias.sr) v(xdut.vbp)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 100p 2.35u
 

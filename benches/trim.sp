@@ -32,18 +32,7 @@ let gain = (diff_high - diff_low)/0.01
 * ALL CODES
 let code = 0
 while code < 64
-  let b5 = supply*(floor(code/32) - 2*floor(code/64))
-  let b4 = supply*(floor(code/16) - 2*floor(code/32))
-  let b3 = supply*(floor(code/8) - 2*floor(code/16))
-  let b2 = supply*(floor(code/4) - 2*floor(code/8))
-  let b1 = supply*(floor(code/2) - 2*floor(code/4))
-  let b0 = supply*(code - 2*floor(code/2))
-  alter @vd5[dc] = b5
-  alter @vd4[dc] = b4
-  alter @vd3[dc] = b3
-  alter @vd2[dc] = b2
-  alter @vd1[dc] = b1
-  alter @vd0[dc] = b0
+  source $ROOT/benches/set_code.ctl
   op
   let const.diff[const.code] = v(outt) - v(outr)
   let const.code = const.code + 1
