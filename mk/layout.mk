@@ -13,3 +13,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(@D)/$* && $(MAGIC) $(abspath $<) < /dev/null > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	@test -s $(@D)/$*/$*.gds || { tail -30 $(@D)/$*/magic.log; echo "magic wrote no layout for $*"; exit 1; }
 	cp $(@D)/$*/$*.gds $@
+
+# LAYOUT PICTURES
+# The PNGs in doc/layout are committed; `make layout-png` writes them again.
+.PHONY: layout-png
+layout-png: layout
+	tclsh scripts/layout_png.tcl $(DRAWN:%=$(BUILD)/layout/%.gds)

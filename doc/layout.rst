@@ -1,0 +1,88 @@
+Drawn blocks
+============
+
+The sense pair, self-bias, start-up circuit and trim DAC are drawn by one
+Magic Tcl script each in ``layout/``, with the PDK's device generators.
+``make layout`` runs every script in batch under ``build/layout/CELL/`` and
+copies ``CELL.gds`` to ``build/layout/``. Each block has its own
+configuration (``signoff/CELL.toml``, kind analog) with DRC in the PDK's
+KLayout deck, LVS, a capacitance-only extraction and one row on the block
+alone. The leaf-cell list that the chain configurations include names the
+four layouts, so every chain row simulates their extracted netlists.
+
+The pictures in ``doc/layout/`` are written by ``scripts/layout_png.tcl``
+from the built GDS (``make layout-png``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Matching
+     - Row on the block alone
+   * - sense_pair
+     - 28.9 x 31.8
+     - M1/M2 as D A B B A D, each half of five 4 um fingers in its own
+       n-well tied to its source, wells 1.8 um apart. M3/M4 as B A B A B
+       under A B A B A in one well on VDD, dummies at both ends of each row.
+       S1 and S2 bars and straps of equal length.
+     - follower_gain, G1 to S1 and G2 to S2 at 100 MHz into 60 fF
+   * - self_bias
+     - 39.5 x 15.4
+     - M5 and the four M6 units in one row D M6 M6 M5 M6 M6 D, the NMOS
+       mirror D M7 M8 D, R1 with a dummy strip each side.
+     - loop_current, 20 to 60 uA with the start-up attached
+   * - startup
+     - 21.3 x 5.2
+     - none needed
+     - bias_startup, 2 us at most
+   * - trim_dac
+     - 41.6 x 28.2
+     - 64 one-finger units in an 8 x 8 common-centroid array inside a ring
+       of 36 dummies. Bit 5 is a checkerboard, every bit is point-symmetric
+       about the centre, and bit 0 and the centre unit sit in the two middle
+       cells among bit 5. The steering switches are grouped per bit in two
+       mirrored rows, S1 above and S2 below one well tie.
+     - step_linearity, 10 mismatch samples a corner, +-0.5 LSB
+
+Extraction
+----------
+
+Magic's extraction for the PDK has no n-well capacitance. The wells of M1
+and M2 sit on S1 and S2, so the top level carries the PDK's n-well junction
+(``ddnwpsub``) on each, sized to the drawn wells (two wells a side, each
+19.35 um2 with 18.09 um of edge). It reads 24 fF a side at 0.7 V in an ac
+run of the junction alone at tt. The wires between blocks (S1, S2, VBP and
+the logic lines) are drawn in no block, so their estimates also stay in the
+top level. Nothing there is counted twice. We read the extracted netlists
+that ``signoff run signoff/proberail.toml`` simulates
+(``build/signoff/proberail/netlists/``). The sense pair holds 82 MOS
+devices, 27 wiring capacitors and the two resistors by which signoff ties
+its untied substrate to ground, the trim DAC 229 devices and 256 wiring
+capacitors, and neither holds an n-well junction. The schematics of the
+sense pair and the DAC hold no capacitor at all, so the top level's
+junctions and wire estimates are the only ones on S1 and S2 in both runs.
+
+The extracted wiring on S1 is 48 fF in the sense pair (about 33 fF of it
+between neighbouring metal1 strips inside the devices) and 18 fF in the DAC,
+from ``signoff extract`` on each block's configuration.
+
+PDK and tool traps
+------------------
+
+- The generator's default vias on every source and drain strip fail DRC
+  (M1.b, M2.b, M2.d, V1.b) and roughly double the coupling between strips.
+  We draw with ``viasrc 0 viadrn 0 viagate 0`` and stack vias only where a
+  strip crosses its bar.
+- ``magic::gencell`` puts the cell's bounding box, not the device centre, at
+  the box. With the gate contact on one side only, the n-well ends 0.31 um
+  beyond the diffusion on the other.
+- ``sg13g2::via2_draw`` and ``via3_draw`` always grow metal2 and metal4
+  north-south and metal3 east-west, and the kit's via procedures read the box
+  in internal units.
+- Metal2 to Metal5 need 0.144 um2 (Mn.d), so a via landing pad must be
+  stretched.
+- A pin label over a via is moved onto the via layer, so pins are placed
+  off vias.
+- Magic writes rppd without EXTBlock (111/0). The self-bias script adds it
+  with KLayout's Python module and deletes the GDS if that step fails.

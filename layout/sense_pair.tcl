@@ -1,0 +1,197 @@
+load sense_pair -silent
+
+# HELPERS
+# A device is placed by the centre of its fingers. Its generated cell is not centred in y,
+# so the caller gives the distance from that centre down to the foot of the cell.
+proc place {name params x y foot} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_pmos $name {*}$params
+    select cell $name
+    lassign [box values] x0 y0 x1
+    move [expr {$x - ($x0 + $x1) / 2.0}]um [expr {$y - $foot - $y0}]um
+    select clear
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# The kit's via procedures read the box in internal units.
+proc via {kind x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    units internal
+    sg13g2::${kind}_draw
+    units microns noprint
+}
+
+proc pin {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+    port make
+}
+
+# n+ well tie with its contacts and metal1
+proc tap {x0 y0 x1 y1} {
+    rect nsd $x0 $y0 $x1 $y1
+    rect nsc [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
+    rect metal1 $x0 $y0 $x1 $y1
+}
+
+# Strips reach a bar through stacked vias only where the two cross. The devices are drawn
+# without metal2 on their strips, which would double the coupling between neighbours.
+proc strips {x offsets y0 y1} {
+    foreach offset $offsets {
+        set xs [expr {$x + $offset}]
+        via via1 [expr {$xs - 0.1}] $y0 [expr {$xs + 0.1}] $y1
+        via via2 [expr {$xs - 0.1}] $y0 [expr {$xs + 0.1}] $y1
+    }
+}
+
+set pmos [dict merge [sg13g2::sg13_lv_pmos_defaults] {viasrc 0 viadrn 0 viagate 0}]
+
+# FOLLOWER ROW: D A B B A D
+# Each half of M1 (A) and M2 (B) has five 4 um fingers in its own n-well, tied by
+# a tap under it to its own source. Strips alternate VSS, source, from the left.
+# Neighbouring wells are on different nets and sit 1.8 um apart, the NW.b1 minimum.
+set half [dict merge $pmos {w 4 l 0.13 nf 5 botc 0}]
+set follower_dummy [dict merge $pmos {w 4 l 0.13 nf 2 botc 0}]
+set drains {-1.275 -0.255 0.765}
+set sources {-0.765 0.255 1.275}
+
+# VSS bar across the row, doubled on metal4 for the 2.6 mA of both sides
+rect metal3 -13.2 -2.0 13.2 -0.3
+rect metal4 -13.2 -2.0 13.2 -0.3
+via via3 -13.05 -1.85 13.05 -0.45
+
+set i 0
+foreach side {A B B A} x {-7.905 -2.635 2.635 7.905} {
+    place h$i $half $x 0 2.405
+    rect nwell [expr {$x - 1.735}] -3.36 [expr {$x + 1.735}] 2.215
+    tap [expr {$x - 1.425}] -3.05 [expr {$x + 1.425}] -2.75
+    foreach offset $sources {
+        set xs [expr {$x + $offset}]
+        rect metal1 [expr {$xs - 0.15}] -3.05 [expr {$xs + 0.15}] -2.0
+    }
+    strips $x $drains -1.9 -0.4
+
+    # source bar of the half, with the strap up to the current sources
+    rect metal3 [expr {$x - 0.95}] 0.1 [expr {$x + 1.45}] 1.75
+    strips $x $sources 0.2 1.7
+    rect metal4 [expr {$x - 0.75}] 0.1 [expr {$x + 0.75}] 20.7
+    via via3 [expr {$x - 0.6}] 0.25 [expr {$x + 0.6}] 1.6
+
+    # gate bar and its stub up to G1 or G2
+    rect metal1 [expr {$x - 1.15}] 2.045 [expr {$x + 1.15}] 2.4
+    set line [expr {$side eq "A" ? 2.9 : 3.6}]
+    rect metal1 [expr {$x - 0.15}] 2.4 [expr {$x + 0.15}] [expr {$line + 0.3}]
+    via via1 [expr {$x - 0.1}] [expr {$line - 0.1}] [expr {$x + 0.1}] [expr {$line + 0.1}]
+    incr i
+}
+
+# dummies at the row ends, every terminal and the well on VSS
+foreach x {-12.41 12.41} name {d0 d1} {
+    place $name $follower_dummy $x 0 2.405
+    rect nwell [expr {$x - 0.97}] -3.36 [expr {$x + 0.97}] 2.215
+    tap [expr {$x - 0.66}] -3.05 [expr {$x + 0.66}] -2.75
+    foreach offset {-0.51 0 0.51} {
+        set xs [expr {$x + $offset}]
+        rect metal1 [expr {$xs - 0.15}] -3.05 [expr {$xs + 0.15}] -2.0
+    }
+    rect metal1 [expr {$x - 0.66}] 1.6 [expr {$x + 0.66}] 2.205
+    strips $x {-0.51 0 0.51} -1.9 -0.4
+}
+
+# G1 and G2 lines, both the full width of the row so that they carry the same load
+rect metal2 -13.38 2.7 13.38 3.1
+rect metal2 -13.38 3.4 13.38 3.8
+
+# CURRENT SOURCES: B A B A B UNDER A B A B A
+# Units of five 10 um fingers in one n-well on VDD. The lower row has its gates at the top
+# and the upper row is drawn the other way up, so one VBP bar serves both.
+set unit [dict merge $pmos {w 10 l 0.4 nf 5}]
+set source_dummy [dict merge $pmos {w 10 l 0.4 nf 2}]
+set outputs {-1.95 -0.39 1.17}
+set supplies {-1.17 0.39 1.95}
+set rows [dict create \
+    lower {y 10.495 foot 5.405 gates {botc 0} order {B A B A B} A {13.9 15.1} B {11.2 12.4} VDD {7.5 9.7}} \
+    upper {y 21.345 foot 5.275 gates {topc 0} order {A B A B A} A {19.4 20.6} B {16.7 17.9} VDD {22.1 24.3}}]
+
+rect nwell -14.47 4.1 14.47 27.71
+tap -14.16 4.45 14.16 4.75
+tap -14.16 27.1 14.16 27.4
+
+foreach row {lower upper} {
+    set plan [dict get $rows $row]
+    set y [dict get $plan y]
+    set foot [dict get $plan foot]
+    set gates [dict get $plan gates]
+    lassign [dict get $plan A] a0 a1
+    lassign [dict get $plan B] b0 b1
+    lassign [dict get $plan VDD] v0 v1
+
+    # S1, S2 and VDD bars of the row
+    rect metal3 -11.8 [expr {$a0 - 0.1}] 11.8 [expr {$a1 + 0.1}]
+    rect metal3 -11.8 [expr {$b0 - 0.1}] 11.8 [expr {$b1 + 0.1}]
+    rect metal3 -14.3 [expr {$v0 - 0.1}] 14.3 [expr {$v1 + 0.1}]
+
+    set k 0
+    foreach side [dict get $plan order] {
+        set x [expr {($k - 2) * 4.8}]
+        place $row$k [dict merge $unit $gates] $x $y $foot
+        strips $x $outputs {*}[dict get $plan $side]
+        strips $x $supplies $v0 $v1
+        incr k
+    }
+    foreach x {-13.23 13.23} name {e0 e1} {
+        place $row$name [dict merge $source_dummy $gates] $x $y $foot
+        strips $x {-0.78 0 0.78} $v0 $v1
+    }
+}
+
+# VBP bar over the gate contacts of both rows, brought out to the left edge on metal2
+rect metal1 -11.55 15.54 11.55 16.30
+via via1 -11.4 15.82 -11.0 16.02
+rect metal2 -14.47 15.77 -11.0 16.07
+
+# dummy gates tied to their strips, both rows in one piece
+foreach x {-13.23 13.23} {
+    rect metal1 [expr {$x - 0.93}] 15.0 [expr {$x + 0.93}] 16.8
+}
+
+# S1 AND S2 STRAPS
+# Every strap runs up to the top of the upper S1 bar, so both nets carry the same length of strap.
+foreach x {-7.905 7.905} {
+    via via3 [expr {$x - 0.6}] 13.95 [expr {$x + 0.6}] 15.05
+    via via3 [expr {$x - 0.6}] 19.45 [expr {$x + 0.6}] 20.55
+}
+foreach x {-2.635 2.635} {
+    via via3 [expr {$x - 0.6}] 11.25 [expr {$x + 0.6}] 12.35
+    via via3 [expr {$x - 0.6}] 16.75 [expr {$x + 0.6}] 17.85
+}
+
+# VDD straps over the dummies, joining the bars and both well ties, and a rail along the top
+rect metal4 -14.23 26.9 14.23 28.4
+foreach x {-13.23 13.23} {
+    rect metal4 [expr {$x - 1.0}] 4.45 [expr {$x + 1.0}] 27.4
+    via via3 [expr {$x - 0.85}] 7.55 [expr {$x + 0.85}] 9.65
+    via via3 [expr {$x - 0.85}] 22.15 [expr {$x + 0.85}] 24.25
+    foreach yt {4.6 27.25} {
+        foreach kind {via1 via2 via3} {
+            via $kind [expr {$x - 0.4}] [expr {$yt - 0.1}] [expr {$x + 0.4}] [expr {$yt + 0.1}]
+        }
+    }
+}
+
+# PORTS
+pin VDD metal4 0 27.65
+pin VSS metal4 0 -1.93
+pin G1 metal2 -13.0 2.9
+pin G2 metal2 13.0 3.6
+pin VBP metal2 -14.0 15.92
+pin S1 metal4 -7.905 8.0
+pin S2 metal4 2.635 8.0
+
+save sense_pair
+gds write sense_pair.gds
+quit -noprompt
