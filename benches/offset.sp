@@ -26,11 +26,19 @@ xloadt VDD OUTT VSS pad_load
 xloadr VDD OUTR VSS pad_load
 
 * NOISE AT ONE PAD
-* The chain's output noise is lumped into one white current into OUTT, held
-* 250 ps a value so that it reaches 2 GHz. Its size comes from .noise and
-* the output impedance at the operating point, and the run's seed draws it.
+* The chain's output noise is lumped into one current into OUTT. It is white
+* far beyond the clock and the comparator samples the pads once a period, so
+* each decision sees an independent draw: the current takes a new gaussian
+* value 0.5 ns after each rising clock edge, 4.5 ns before the comparator
+* evaluates, and holds it. Its rms is the output noise from .noise over the
+* output impedance at the operating point, and the run's seed draws it. It
+* acts until DONE rises, so that the offset windows after calibration measure
+* the trimmed chain and not the noise. inoise drives the ac and noise runs
+* and carries nothing in the transient.
 .param noise_current=0
-inoise VSS OUTT dc 0 ac 1 trrandom(2 250p 0 {noise_current} 0)
+inoise VSS OUTT dc 0 ac 1
+vdraw DRAW 0 dc 0 trrandom(2 10n 5.5n 1 0)
+bnoise VSS OUTT i={noise_current}*v(draw)*(v(done) < {vdd/2} ? 1 : 0)
 
 .control
 * NOISE SIZE AT THE OPERATING POINT
@@ -47,7 +55,8 @@ reset
 
 save v(vdd) v(outt) v(outr) v(done) v(range) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
-tran 100p 1.5u
+* Steps of at most 1 ns between the edges, which the simulator resolves on its own.
+tran 1n 1.5u
 meas tran supply find v(vdd) at=10n
 let half = 0.5*supply
 
@@ -75,6 +84,7 @@ meas tran code_b find b_vec at=1.35u
 meas tran range_level find v(range) at=1.35u
 let range = range_level gt half
 print offset_mv raw_offset_mv code_a code_b code range gain_db done_us
-print noise2.noise_out_uv ac1.z_out_ohm
+let noise_ua = noise_amps*1e6
+print noise2.noise_out_uv ac1.z_out_ohm noise_ua
 .endc
 .end

@@ -1,12 +1,19 @@
 Crossings of the specification's ranges
 =======================================
 
-The dc, trim and p1db benches were run once outside CI at the skewed and
-crossed corners of ``sweeps/crossings.toml``, each with
-``signoff sim sweeps/crossings.toml BENCH --corner CORNER`` on the schematic
-netlists (``make crossings`` runs them all). The rows are the
-specification's limits applied to these corners, so they are the project's
-own.
+Each block's shortest bench (dc, trim, p1db, ac, comparator and startup) was
+run once outside CI at the skewed and crossed corners of
+``sweeps/crossings.toml``, with ``make crossings`` (``signoff run
+sweeps/crossings.toml --only spec``). The rows are the specification's
+limits applied to these corners, so they are the project's own.
+
+The run simulated the sense pair, self-bias, start-up circuit and trim DAC
+from their extraction (Magic's, unmerged; the run came before the chain
+used the merged netlists of doc/layout.rst, which gave the same gain and
+bandwidth at ss_cold to the last digit printed) and every other block from its schematic. The tool's table
+labels each status "on the schematic" although its ``cells.spice`` holds
+the extracted blocks (410 devices and 313 wiring capacitors, read in the
+ac run at sf_cold).
 
 .. list-table::
    :header-rows: 1
@@ -17,56 +24,78 @@ own.
      - Span (+- mV)
      - p1db (mV)
      - Output minimum at 120 mV (mV)
+     - Bandwidth, worst code (GHz)
+     - Step gain (dB)
    * - sf, 1.08 V, -20 C
-     - 76.5 to 98.3, **under 90**
-     - 0.75
-     - 23.7
-     - 348
-     - 40.2
+     - 90.5 to 101.0
+     - 0.70
+     - 22.2
+     - 364
+     - 47.2
+     - 2.62
+     - -6.29
    * - fs, 1.08 V, -20 C
-     - 138.6 to 163.3
-     - 0.75
-     - 23.5
-     - 410
-     - 94.1
+     - 155.6 to 167.2
+     - 0.69
+     - 21.8
+     - 415
+     - 103.8
+     - 2.55
+     - -5.35
    * - sf, 1.32 V, 100 C
-     - 128.7 to 159.7
-     - 0.99
-     - 31.3
-     - 510
-     - 91.0
+     - 145.3 to 160.5
+     - 0.96
+     - 30.2
+     - 530
+     - 98.8
+     - 2.95
+     - -5.83
    * - fs, 1.32 V, 100 C
-     - 201.6 to 236.7
-     - 1.02
-     - 32.2
-     - 572
-     - 159.4
+     - 221.6 to 238.6
+     - 0.98
+     - 30.9
+     - 581
+     - 169.8
+     - 2.80
+     - -5.12
    * - ff, 1.08 V, 100 C
-     - 152.2 to 183.9
-     - 1.00
-     - 31.4
-     - 436
-     - 113.4
+     - 169.2 to 184.8
+     - 0.96
+     - 30.4
+     - 440
+     - 121.6
+     - 2.95
+     - -5.73
    * - ff, 1.32 V, 100 C, passives wcs
-     - 149.8 to 180.6
-     - 0.95
-     - 30.0
-     - 541
-     - 109.6
+     - 165.8 to 180.9
+     - 0.92
+     - 29.0
+     - 559
+     - 117.1
+     - 2.93
+     - -5.57
    * - ss, 1.08 V, -20 C, passives bcs
-     - 115.6 to 140.0
-     - 0.76
-     - 23.9
-     - 343
-     - 73.4
+     - 132.8 to 144.3
+     - 0.70
+     - 22.2
+     - 349
+     - 83.2
+     - 2.61
+     - -5.61
 
-One case fails. At sf and -20 C with 1.08 V the pad level falls to 76.5 mV
-at code 0 and 98.3 mV at code 63, because the level is a PMOS minus an NMOS
-gate-source drop and this corner lowers the first and raises the second.
-The headroom under a 120 mV peak holds there by 0.2 mV only. The fs, 100 C
-corner sits at 236.7 mV, so the spread across the two skewed corners and the
-trim range (160 mV) already fills the 90 to 250 mV window, and a shift of
-the centre alone cannot mend it. The case stays open in signoff/pending.
-Ways out that we have not tried are a trim that moves both branches by half
-the step in opposite directions, which halves the code's share of the
-spread, and a buffer whose gate-source drop tracks the PMOS drop.
+At every corner the comparator bench read no wrong decision and a held
+DEC, and the self-bias came up within the supply ramp (bias_startup 0 us).
+Every row is met. The run took 59 minutes on this machine with three
+simulations at a time.
+
+The level at sf, 1.08 V, -20 C is the thin one: 90.5 mV at code 0 against
+the specification's 90 mV. The first crossing run read 76.5 mV there; the
+attempts that mended it are in doc/failures/level_sf_cold.rst. The same
+corner with the kit's mismatch (``signoff sim sweeps/crossings.toml dc
+--corner sf_cold --samples 10``) reads under 90 mV in 4 of 10 samples, down
+to 85.1 mV at code 0, so the case stays in signoff/pending. The level is a
+PMOS minus an NMOS gate-source drop, and this corner lowers the first and
+raises the second, while fs at 1.32 V and 100 C sits at 238.6 mV, so the
+two skewed corners and the trim range already fill most of the 90 to
+250 mV window. A buffer whose gate-source drop tracks the PMOS drop is the
+way out that we have not tried.

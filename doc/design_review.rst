@@ -52,9 +52,11 @@ First review
      - Output level at sf and -20 C falls near 88 mV at code 32 and the low
        point under a 120 mV peak near 28 mV.
      - blocks level_low and compression_headroom at a skewed crossing
-     - Level centred at 150 mV at tt (149 mV measured). The crossing runs
-       confirm the case: 76.5 mV at code 0 at sf, 1.08 V, -20 C, and 40.2 mV
-       under a 120 mV peak. It stays open.
+     - Level centred at 150 mV at tt. The first crossing runs confirmed
+       the case: 76.5 mV at code 0 at sf, 1.08 V, -20 C, and 40.2 mV under
+       a 120 mV peak. The differential DAC and longer current sources of
+       the review of the first chain (f) lift it to 90.5 mV and 47.2 mV;
+       with mismatch it stays open.
      - benches dc and p1db at every corner; ``make crossings`` outside CI;
        pending row crossing_level_sf_cold
    * - 5
@@ -71,7 +73,8 @@ First review
        code and a large comparator offset biases the mean.
      - costs margin
      - Held small by the comparator offset target of case 5 and carried in
-       the residual budget.
+       the residual budget. The DAC is now differential (review of the
+       first chain, d), so both branches move with the code.
      - bench offset
    * - 7
      - Comparator and chain noise are absent from the transient, so decisions
@@ -136,3 +139,118 @@ These were worked through the plan and found sound:
 - the bit order of the d_cosim wrapper
 - CPU time of about 105 CPU minutes for a whole run, as long as no planted
   fault reruns the offset row
+
+Review of the first chain
+-------------------------
+
+The first complete chain, on schematic netlists, was reviewed before the
+core was drawn. Each repair below names the run that shows it. "Extracted"
+means the run simulated the drawn sense pair, self-bias, start-up circuit
+and trim DAC from their extraction, with every other block on its
+schematic; ``signoff run signoff/proberail.toml`` is the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Repair, or the reason for none
+     - Run and result
+   * - a
+     - Noise. At tt M1 and M2 gave about 116 uV input-referred each and M3
+       and M4 about 111 uV, of 253 uV; the current sources were as noisy as
+       the followers, and the DAC's fixed half and MSB added about 50 uV
+       each.
+     - More follower gm from width and current: M1 and M2 40 um by 0.13 um
+       (were 24 um), M3 and M4 250 um by 0.4 um at about 1.3 mA a side
+       (were 96 um by 0.3 um at 0.7 mA). The supply at tt rose from 7.4 to
+       8.8 mA. The differential DAC (repair d) has no fixed half.
+     - Bench noise, extracted: 201, 203 and 208 uV at tt, ss_cold and
+       ff_hot, under the 240 uV aim. Schematic: 199 uV at tt (configuration
+       noise_schematic). The share listing is the bench noise_shares of that
+       configuration: at tt M1 88.4, M2 88.5, M3 89.5, M4 89.6, the two
+       buffers 51.2, the input switches 46.9, the DAC units 36.2, the DAC
+       switches 8.8 and the bias 0.2 uV, and 41.5 uV from the rest (pad
+       loads and logic), all rms.
+   * - b
+     - Bandwidth margin. ss_cold read 2.24 GHz on the schematic with
+       balanced drive at code 32 only; with TAP alone 2.17 to 2.22 GHz.
+     - The ac bench drives TAP alone at codes 0, 32 and 63 and the row
+       takes the worst. The pole at S1 sets the bandwidth (the follower's
+       gm against the S1 load): the wider followers at 1.3 mA raised the
+       schematic figure at ss_cold to 2.82 GHz, and the drawn S1 wiring
+       (48 fF in the sense pair, 18 fF in the DAC) took it back to 2.29 GHz.
+     - Bench ac, extracted, worst of the three codes (all at code 32):
+       2.77, 2.29 and 3.31 GHz at tt, ss_cold and ff_hot. The 2.4 GHz aim
+       is not met at ss_cold and stands in signoff/pending (bandwidth_aim);
+       the limit of 2 GHz is met.
+   * - c
+     - Loads that extraction drops: the n-wells of M1 and M2 on S1 and S2,
+       and the S1 and S2 wiring between blocks, sat in the leaf schematics
+       that extraction replaces.
+     - Both moved into the hand-written top level. The wells are the kit's
+       n-well junction sized to the drawn wells (two a side, 19.35 um2 and
+       18.09 um of edge each), 24 fF a side at 0.7 V; the wires between
+       blocks stay 10 fF estimates. Each is labelled as an estimate.
+     - Read in the netlists that the sign-off run simulates: the sense
+       pair's and the DAC's schematics hold no capacitor, and their
+       extractions hold wiring capacitance but no n-well junction, so the
+       top level's are the only well and inter-block loads on S1 and S2
+       (doc/layout.rst, Extraction).
+   * - d
+     - One-sided offset residual: the rounded mean of two floor searches
+       lands up to a step below the null, so the calibrated offsets
+       averaged -0.2 to -0.27 mV.
+     - Taken, with the DAC made differential: every unit steers into S1 or
+       S2, and one more unit joins S2 only while the swapped search runs
+       (SH, from SWAP_B through an inverter), so that search's null moves
+       half a step and the rounded mean centres.
+     - Scratch runs of the offset bench, tt, 10 mismatch samples, no noise,
+       schematic: with the centre unit on during the straight search (the
+       wrong sign) the mean was -0.30 mV; as built, -0.15 mV (from -0.69
+       to +0.22 mV). With noise and extracted, see the offset row of the
+       sign-off run (README).
+   * - e
+     - Noise in the calibration: no noise acted in the transient.
+     - The offset bench sizes one gaussian current into OUTT from .noise
+       and the output impedance at its own operating point (about 5.6 uA
+       rms at tt for 101 uV at the pads) and draws a new value each clock
+       period, 4.5 ns before the comparator evaluates, until DONE rises;
+       the run's seed draws it. The comparator's own noise is not added:
+       its only static operating point is the metastable one, where .noise
+       reads 1.3 mV rms with the input pair in triode, which stands for no
+       phase of a decision.
+     - Offset row of the sign-off run, with noise at every corner.
+       comparator_noise stays in signoff/pending.
+   * - f
+     - The sf, 1.08 V, -20 C level read 76.5 mV at code 0.
+     - Three recorded attempts (doc/failures/level_sf_cold.rst); the third,
+       the differential DAC with M3 and M4 at 0.4 um, is the design.
+     - ``make crossings``, extracted, with dc, trim, p1db, ac, comparator
+       and startup: every row met at all seven corners, the level at
+       sf_cold 90.5 mV at worst (doc/crossings.rst). With the kit's
+       mismatch (10 samples, dc bench at sf_cold) 4 of 10 samples fall
+       under 90 mV, down to 85.1 mV; that stays in signoff/pending.
+   * - g
+     - The comparator bench measured inline; the start-up deck saved a
+       node that does not exist.
+     - The trip measurement is benches/measure/comparator_trips.ctl with a
+       known-answer case, a chattering case and a garbled input
+       (tests/cases/comparator_trips*.sp); the start-up deck saves
+       v(xdut.vbp).
+     - ``make test``
+   * - h
+     - Drift of the trimmed offset over temperature: the step grows from
+       0.75 to 1.0 mV from -20 to 100 C while the raw offset barely moves.
+     - Not taken, and not simulated. A unit current set by a fixed voltage
+       across an rppd matched to R1 would track gm1, but it needs its own
+       voltage reference and mirror beside the DAC, and the DAC's cascode
+       headroom under S1 at ss_cold was already the tightest in the chain. The drift is measured and stated
+       instead, and the re-calibration request of cal_ctrl, which comes
+       with the rest of the logic, bounds it.
+     - ``make drift`` (sweeps/drift.toml, tt, 24 mismatch samples, op
+       runs, schematic): a code found at -20 C reads at 100 C a mean of
+       0.25 mV, sigma 1.27 mV, worst -3.13 mV (4 of 24 outside +-1.5 mV);
+       one found at 25 C reads a mean of 0.09 mV, sigma 0.86 mV, worst
+       -2.10 mV (2 of 24 outside).

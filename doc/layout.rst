@@ -54,18 +54,46 @@ and M2 sit on S1 and S2, so the top level carries the PDK's n-well junction
 19.35 um2 with 18.09 um of edge). It reads 24 fF a side at 0.7 V in an ac
 run of the junction alone at tt. The wires between blocks (S1, S2, VBP and
 the logic lines) are drawn in no block, so their estimates also stay in the
-top level. Nothing there is counted twice. We read the extracted netlists
-that ``signoff run signoff/proberail.toml`` simulates
-(``build/signoff/proberail/netlists/``). The sense pair holds 82 MOS
-devices, 27 wiring capacitors and the two resistors by which signoff ties
-its untied substrate to ground, the trim DAC 229 devices and 256 wiring
-capacitors, and neither holds an n-well junction. The schematics of the
-sense pair and the DAC hold no capacitor at all, so the top level's
-junctions and wire estimates are the only ones on S1 and S2 in both runs.
+top level. Nothing there is counted twice: the schematics of the sense pair
+and the DAC hold no capacitor at all, and their extractions hold wiring
+capacitance but no n-well junction, so the top level's junctions and wire
+estimates are the only ones of their kind on S1 and S2 in both runs. We
+read this in the netlists that ``signoff run signoff/proberail.toml``
+simulates (``build/signoff/proberail/netlists/``).
 
 The extracted wiring on S1 is 48 fF in the sense pair (about 33 fF of it
-between neighbouring metal1 strips inside the devices) and 18 fF in the DAC,
-from ``signoff extract`` on each block's configuration.
+between neighbouring metal1 strips inside the devices) and 18 fF in the DAC.
+
+Merged fingers
+~~~~~~~~~~~~~~
+
+Magic extracts every finger as a device of its own: 82 in the sense pair
+and 229 in the DAC, where the schematics hold 4 and 22. With them, one
+sample of the offset bench took 10 to 11 CPU minutes at tt against about 3 on the
+schematic, and the offset row runs 30 samples. So the chain simulates the
+sense pair and the DAC from ``scripts/merged_netlist.tcl``, which ``make
+layout`` runs in Magic on each built GDS: the same flat capacitance-only
+extraction with ``ext2spice merge conservative``, which folds the fingers
+that share all four nets and their size into one device with M fingers.
+Merging keeps the junction areas of only one finger or one diffusion, so
+the script also extracts unmerged, sums the drain and source area and
+perimeter of each net against each body, and shares those sums among the
+merged fingers. Each block's configuration names the merged netlist
+(``extracted``), so signoff's pex check compares it with the schematic and
+with its own extraction there.
+
+What we compared, for the sense pair and the DAC, against signoff's own
+unmerged extraction: the wiring capacitance on every net is the same
+(137.05 fF and 315.03 fF in all), and so is the junction area on every
+named net; the ac bench at ss_cold reads the same gain and bandwidth to the
+last digit printed (-5.997 dB and 2.289 GHz at code 32); one offset sample
+at tt without mismatch reads the same code and offset (31 and -0.404 mV).
+A merged device draws one width and length deviation for all its fingers,
+as the schematic's multi-finger devices do, so the mismatch of the chain
+runs is that of the schematic devices and not of independent fingers; with
+the short followers, whose length deviation dominates, that is the more
+pessimistic of the two. The self-bias and start-up circuit, with 22 and 4
+devices, keep signoff's own extraction.
 
 PDK and tool traps
 ------------------

@@ -19,3 +19,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 .PHONY: layout-png
 layout-png: layout
 	tclsh scripts/layout_png.tcl $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# MERGED EXTRACTIONS
+# The chain simulates the sense pair and the trim DAC from Magic's extraction
+# with parallel fingers merged (scripts/merged_netlist.tcl), which holds the
+# same capacitors and junctions as the unmerged one in a tenth of the devices.
+MERGED := sense_pair trim_dac
+layout: $(MERGED:%=$(BUILD)/layout/%.merged.spice)
+
+$(BUILD)/layout/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice scripts/merged_netlist.tcl
+	@rm -f $@ $(@D)/$*/$*.merged.spice $(@D)/$*/$*.merged.part
+	cd $(@D)/$* && CELL=$* SCHEMATIC=$(abspath $(BUILD)/netlist/$*.spice) $(MAGIC) $(abspath scripts/merged_netlist.tcl) < /dev/null > merged.log 2>&1 || { tail -30 merged.log; exit 1; }
+	@test -s $(@D)/$*/$*.merged.spice || { tail -30 $(@D)/$*/merged.log; echo "magic wrote no merged netlist for $*"; exit 1; }
+	cp $(@D)/$*/$*.merged.spice $@

@@ -23,5 +23,7 @@ sf_cold`` and ``--corner fs_hot`` on the schematic netlists:
    1.3 mA) so that the level moves less with VDD, and M1 and M2 at 40 um.
    sf_cold read 92.0 to 102.6 mV and fs_hot 223.8 to 240.9 mV.
 
-Fix: the third attempt is the design. The crossing table in
-doc/crossings.rst gives the figures with the drawn blocks extracted.
+Fix: the third attempt is the design. With the drawn blocks extracted,
+sf_cold reads 90.5 to 101.0 mV and fs_hot 221.6 to 238.6 mV
+(doc/crossings.rst). With the kit's mismatch, 4 of 10 samples at sf_cold
+still fall under 90 mV (85.1 mV at worst), so the case stays open.
