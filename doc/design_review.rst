@@ -169,7 +169,8 @@ schematic; ``signoff run signoff/proberail.toml`` is the sign-off run.
      - Bench noise, extracted: 201, 203 and 208 uV at tt, ss_cold and
        ff_hot, under the 240 uV aim. Schematic: 199 uV at tt (configuration
        noise_schematic). The share listing is the bench noise_shares of that
-       configuration: at tt M1 88.4, M2 88.5, M3 89.5, M4 89.6, the two
+       configuration (``signoff sim signoff/noise_schematic.toml
+       noise_shares --corner tt``, outside CI): at tt M1 88.4, M2 88.5, M3 89.5, M4 89.6, the two
        buffers 51.2, the input switches 46.9, the DAC units 36.2, the DAC
        switches 8.8 and the bias 0.2 uV, and 41.5 uV from the rest (pad
        loads and logic), all rms.
@@ -215,7 +216,7 @@ schematic; ``signoff run signoff/proberail.toml`` is the sign-off run.
      - Noise in the calibration: no noise acted in the transient.
      - The offset bench sizes one gaussian current into OUTT from .noise
        and the output impedance at its own operating point (about 5.6 uA
-       rms at tt for 101 uV at the pads) and draws a new value each clock
+       rms at tt for 100 uV at the pads) and draws a new value each clock
        period, 4.5 ns before the comparator evaluates, until DONE rises;
        the run's seed draws it. The comparator's own noise is not added:
        its only static operating point is the metastable one, where .noise
@@ -245,12 +246,16 @@ schematic; ``signoff run signoff/proberail.toml`` is the sign-off run.
        0.75 to 1.0 mV from -20 to 100 C while the raw offset barely moves.
      - Not taken, and not simulated. A unit current set by a fixed voltage
        across an rppd matched to R1 would track gm1, but it needs its own
-       voltage reference and mirror beside the DAC, and the DAC's cascode
-       headroom under S1 at ss_cold was already the tightest in the chain. The drift is measured and stated
-       instead, and the re-calibration request of cal_ctrl, which comes
-       with the rest of the logic, bounds it.
+       voltage reference and mirror beside the DAC, and the current sources
+       above S1 had only 0.37 V of headroom at ss_cold in the first chain
+       (repair a), which a resistor-set unit would share. The drift is measured and stated instead;
+       the re-calibration request of cal_ctrl, which comes with the rest of
+       the logic, is to bound it.
      - ``make drift`` (sweeps/drift.toml, tt, 24 mismatch samples, op
-       runs, schematic): a code found at -20 C reads at 100 C a mean of
-       0.25 mV, sigma 1.27 mV, worst -3.13 mV (4 of 24 outside +-1.5 mV);
-       one found at 25 C reads a mean of 0.09 mV, sigma 0.86 mV, worst
-       -2.10 mV (2 of 24 outside).
+       runs, drawn blocks extracted): a code found at -20 C reads at 100 C
+       a mean of -0.01 mV, sigma 1.49 mV, from -2.17 to +3.04 mV (6 of 24
+       outside +-1.5 mV); one found at 25 C reads a mean of 0.12 mV, sigma
+       0.94 mV, from -1.22 to +2.22 mV (2 of 24 outside). An earlier run on
+       the schematic netlists, whose mismatch draws differ, read sigma 1.27
+       and 0.86 mV. The rows stay in signoff/pending
+       (drift_trimmed_offset).

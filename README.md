@@ -16,7 +16,7 @@ through a 6-bit current DAC.
                        |           |------|out_buffer|----+    |
                        +-----------+ S2   +----------+    OUTR-+-- pad -- 50R
         self_bias + startup --VBP--> sense_pair, trim_dac
-        trim_dac: code x Iu --> S1,  32 x Iu --> S2
+        trim_dac: code x Iu --> S1,  (63 - code) x Iu --> S2
         cal_ctrl (SystemVerilog): CAL, SWAP, CMP_EN, D[5:0] <-- DEC
 ```
 
@@ -34,67 +34,102 @@ applies the rounded mean of the two codes.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: input_switches, sense_pair, self_bias, startup, trim_dac, out_buffer, swap_switches, comparator |
-| spice/proberail.spice | hand-written top level with kit standard cells on every logic input and on DEC |
+| spice/proberail.spice | hand-written top level with kit standard cells on every logic input and on DEC, and the wire and n-well estimates that no drawn block holds |
+| layout/ | one Magic script for each drawn block: sense_pair, self_bias, startup, trim_dac |
 | rtl/ | cal_ctrl and its two-vector wrapper for Verilator and d_cosim |
 | spice/cal_ctrl_cosim.spice | cal_ctrl as a d_cosim instance with its bridges |
 | benches/ | ngspice testbenches, one per figure group |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | the merged extraction of a drawn block (Magic) and the layout pictures (KLayout) |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | runs outside CI: crossings of the specification's ranges, drift of the trimmed offset |
 | tests/ | own tests and planted faults |
-| doc/ | design review and notes on design failures |
+| doc/ | design review, drawn blocks, crossings, and notes on design failures |
 
 ## Results
 
-Figures from one `signoff run signoff/proberail.toml` on the schematic
-netlists (no layout is drawn yet), worst value over the three corners tt,
-ss_cold and ff_hot, and over 10 mismatch samples at each corner where the row
-has them.
+Figures from one `signoff run signoff/proberail.toml -j 7` on this
+machine, worst value over the three corners tt, ss_cold and ff_hot, and
+over 10 mismatch samples at each corner where the row has them. The run
+simulates the sense pair, self-bias, start-up circuit and trim DAC from the
+extraction of their drawn layouts (capacitance only; the sense pair and DAC
+with parallel fingers merged, doc/layout.rst) and every other block from
+its schematic. The Source column says which. The tool's own table labels
+every status "on the schematic", whichever netlist it simulated.
 
-| Row | Limit | Worst | Corner |
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| step gain of the whole chain after calibration | -10 dB min | -5.78 dB | ss_cold | extracted |
+| midband gain | -10 dB min | -6.00 dB | ss_cold | extracted |
+| -3 dB bandwidth, worst of codes 0, 32 and 63, TAP alone | 2 GHz min | 2.29 GHz | ss_cold | extracted |
+| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 208 uV | ff_hot | extracted |
+| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 199 uV at tt | | schematic, `signoff run signoff/noise_schematic.toml` |
+| offset after calibration, noise acting | +-1.5 mV | -0.96 mV | ff_hot | extracted |
+| offset before trim (reported) | | 13.6 mV | | extracted |
+| output DC level | 90 to 250 mV | 114.8 to 207.9 mV | ss_cold, ff_hot | extracted |
+| input 1 dB compression, 100 MHz | 120 mV min | 360 mV | ss_cold | extracted |
+| output minimum at 120 mV peak | 40 mV min | 66.5 mV | ss_cold | extracted |
+| trim LSB | 1.3 mV max | 1.03 mV | ff_hot | extracted |
+| calibration time after VDD at 90% | 2 us max | 1.23 us | all | extracted |
+| self-bias settled after VDD at 90% | 2 us max | 0 us | all | extracted |
+| supply current at tt | 12 mA max | 8.78 mA | tt | extracted |
+| common-mode rejection, 100 MHz (stretch) | 30 dB | 42.9 dB | ff_hot | extracted |
+| -3 dB bandwidth (stretch) | 3 GHz | 2.29 GHz, missed | ss_cold | extracted |
+| comparator offset alone, at tt | +-3 mV | -0.7 mV | tt | schematic |
+
+The calibrated offset averages +0.01, -0.03 and +0.06 mV at tt, ss_cold and
+ff_hot with a sigma of 0.33, 0.25 and 0.57 mV, and no search ends at 0 or
+63. The raw offset sigma is 4.85, 2.91 and 7.41 mV. The self-bias is
+within 10% of its final current 0.82 us into the ramp at tt, before VDD
+reaches 90%, so the bias row reads 0 us. The trim span is about +-22 mV at
+the cold corners and +-30 mV at the hot ones (doc/crossings.rst).
+
+The skewed and crossed corners, run outside CI, are in doc/crossings.rst;
+the drift of the trimmed offset with temperature, also outside CI, is in the
+review of the first chain in doc/design_review.rst. Rows that are not met
+and parts that are not built stand in signoff/pending, which CI prints.
+
+### Drawn blocks
+
+| Block | Size (um) | Row on the block alone | Configuration |
 |---|---|---|---|
-| step gain of the whole chain after calibration | -10 dB min | -5.9 dB | ss_cold |
-| midband gain | -10 dB min | -6.1 dB | ss_cold |
-| -3 dB bandwidth | 2 GHz min | 2.24 GHz | ss_cold |
-| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 259 uV | ff_hot |
-| offset after calibration | +-1.5 mV | -0.78 mV | ff_hot |
-| offset before trim (reported) | | 14.4 mV | |
-| output DC level | 90 to 250 mV | 99.6 to 208 mV | ss_cold, ff_hot |
-| input 1 dB compression, 100 MHz | 120 mV min | 349 mV | ss_cold |
-| output minimum at 120 mV peak | 40 mV min | 58 mV | ss_cold |
-| trim LSB | 1.3 mV max | 1.06 mV | ff_hot |
-| calibration time after VDD at 90% | 2 us max | 1.23 us | all |
-| supply current at tt | 12 mA max | 7.4 mA | tt |
-| common-mode rejection, 100 MHz (stretch, no mismatch) | 30 dB | 88 dB | ss_cold |
+| sense_pair | 28.9 x 31.8 | follower gain 0.84 at ss_cold, 0.80 min | signoff/sense_pair.toml |
+| self_bias | 39.5 x 15.4 | loop current 24 to 51 uA, 20 to 60 uA | signoff/self_bias.toml |
+| startup | 21.3 x 5.2 | bias start-up, 2 us max | signoff/startup.toml |
+| trim_dac | 41.6 x 28.2 | step linearity over 10 mismatch samples, +-0.5 LSB | signoff/trim_dac.toml |
 
-The self-bias is within 10% of its final current 0.82 us into the ramp, so
-before VDD reaches 90%, and the bias row reads 0 us. The trim span is +-27 mV
-at tt, +-21 mV at ss_cold and +-33 mV at ff_hot (bench trim). The skewed
-corners, run outside CI, are in doc/crossings.rst, where one case fails.
-
-Rows that are not met and parts that are not built stand in
-signoff/pending, which CI prints.
+Each block's configuration runs the PDK's KLayout DRC deck, LVS and a
+capacitance-only extraction. The matching and the extraction are described
+in doc/layout.rst, with a picture of each block in doc/layout/.
 
 ### CPU time
 
 Measured with `time signoff sim signoff/proberail.toml BENCH --corner tt`
 (`--samples 0` for the offset bench) on this machine, one ngspice thread per
-run, with the logic in Verilator through d_cosim:
+run, with the logic in Verilator through d_cosim and the drawn blocks
+extracted:
 
 | Bench | Simulated time | CPU time | Budget |
 |---|---|---|---|
-| startup, whole chain from a 1 us supply ramp | 2.35 us | 115 s | 5 min |
-| offset, one sample with the supply settled | 1.5 us | 93 s | 3 min |
+| startup, whole chain from a 1 us supply ramp | 2.35 us | 258 s | 5 min |
+| offset, one sample with the supply settled and noise acting | 1.5 us | 167 s | 3 min |
+
+The whole `signoff run signoff/proberail.toml -j 7` took 134 CPU minutes
+and 19.5 minutes on the clock, most of it in the 30 offset samples.
 
 ## Tools
 
-The build needs ngspice 45 with XSPICE d_cosim, Verilator, xschem, GNU make,
-g++ and the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`. Sign-off needs the
-`signoff` command, which judges every row of the specification at every
-corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
-OPEN` means that all that failed stands in signoff/pending.
+The build needs ngspice 45 with XSPICE d_cosim, Verilator, xschem, Magic
+with the PDK's device generators, KLayout's Python module (`$PYTHON_EXE`,
+else `python3`), GNU make, g++ and the IHP SG13G2 PDK in
+`$PDK_ROOT/ihp-sg13g2`. Sign-off needs the `signoff` command, which judges
+every row of the specification at every corner and runs DRC, LVS and
+extraction on the drawn blocks. Only a run whose last line is `SIGNOFF
+PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in
+signoff/pending.
 
 ## Set-up
 
-Build the netlists and the verilated logic:
+Build the netlists, the verilated logic and the layouts (under build/):
 
     make
 
@@ -102,5 +137,11 @@ Run the tests:
 
     make test
 
+Runs outside CI: `make crossings` (doc/crossings.rst), `make drift` (the
+drift of the trimmed offset) and `make layout-png` (the pictures in
+doc/layout/).
+
 CI (`.ci/run`) installs what it needs, builds everything, runs `make test`
-and then `signoff run` on every configuration in signoff/.
+and then `signoff run` on every configuration in signoff/: proberail (the
+chain), noise_schematic (the chain's noise on schematic netlists), and
+sense_pair, self_bias, startup and trim_dac (the drawn blocks).
