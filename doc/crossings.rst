@@ -11,9 +11,9 @@ The run simulated the sense pair, self-bias, start-up circuit and trim DAC
 from their extraction (Magic's, unmerged; the run came before the chain
 used the merged netlists of doc/layout.rst, which gave the same gain and
 bandwidth at ss_cold to the last digit printed) and every other block from its schematic. The tool's table
-labels each status "on the schematic" although its ``cells.spice`` holds
-the extracted blocks (410 devices and 313 wiring capacitors, read in the
-ac run at sf_cold).
+labels each status "on the schematic" (the top level is a schematic);
+the ``cells.spice`` of each run holds the extracted blocks (410 devices and
+313 wiring capacitors, read in the ac run at sf_cold).
 
 .. list-table::
    :header-rows: 1

@@ -54,7 +54,10 @@ simulates the sense pair, self-bias, start-up circuit and trim DAC from the
 extraction of their drawn layouts (capacitance only; the sense pair and DAC
 with parallel fingers merged, doc/layout.rst) and every other block from
 its schematic. The Source column says which. The tool's own table labels
-every status "on the schematic", whichever netlist it simulated.
+every status "on the schematic" (the top level is a schematic); the
+extracted blocks are read in the netlists it simulates (`cells.spice` of
+each run, whose drawn cells are headed "extracted by the project" and
+"extracted by Magic").
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
