@@ -117,7 +117,9 @@ extracted:
 | offset, one sample with the supply settled and noise acting | 1.5 us | 167 s | 3 min |
 
 The whole `signoff run signoff/proberail.toml -j 7` took 134 CPU minutes
-and 19.5 minutes on the clock, most of it in the 30 offset samples.
+and 19.5 minutes on the clock, most of it in the 30 offset samples. The
+whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 19 minutes
+on the clock and 137 CPU minutes.
 
 ## Tools
 
