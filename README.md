@@ -118,8 +118,8 @@ extracted:
 
 The whole `signoff run signoff/proberail.toml -j 7` took 134 CPU minutes
 and 19.5 minutes on the clock, most of it in the 30 offset samples. The
-whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 19 minutes
-on the clock and 137 CPU minutes.
+whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 19 and
+21 minutes on the clock (137 and 151 CPU minutes) in two runs.
 
 ## Tools
 
