@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# Runs every deck in tests/cases with ngspice. A deck passes when ngspice
-# ends cleanly and prints at least one check_NAME, all equal to 1. A deck
-# marked "* expect: error" passes only when ngspice reports an error.
-# Decks named in tests/misses are known misses: they are run and reported
+# Runs every deck (.sp) in tests/cases with ngspice and every script (.tcl)
+# with tclsh. A case passes when it ends cleanly and prints at least one
+# check_NAME, all equal to 1. A case marked "* expect: error" (a deck) or
+# "# expect: error" (a script) passes only when it fails with an error.
+# Cases named in tests/misses are known misses: they are run and reported
 # but do not fail the run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -42,15 +43,22 @@ proc runDeck {root work deck} {
     set handle [open $deck]
     set text [read $handle]
     close $handle
-    set expectError [regexp -line {^\* expect: error$} $text]
 
-    # Decks and the files they include refer to the project as $ROOT.
-    set copy [file join $work $name.sp]
-    set handle [open $copy w]
-    puts -nonewline $handle [expandRoot $root $text]
-    close $handle
+    if {[file extension $deck] eq ".tcl"} {
+        # Scripts run from the project's root.
+        set expectError [regexp -line {^# expect: error$} $text]
+        set failed [catch {exec tclsh $deck 2>@1} output]
+    } else {
+        set expectError [regexp -line {^\* expect: error$} $text]
 
-    set failed [catch {exec ngspice -b $copy 2>@1} output]
+        # Decks and the files they include refer to the project as $ROOT.
+        set copy [file join $work $name.sp]
+        set handle [open $copy w]
+        puts -nonewline $handle [expandRoot $root $text]
+        close $handle
+
+        set failed [catch {exec ngspice -b $copy 2>@1} output]
+    }
     set log [open [file join $work $name.log] w]
     puts $log $output
     close $log
@@ -59,12 +67,12 @@ proc runDeck {root work deck} {
 
     if {$expectError} {
         if {$failed || $errors} {
-            return [list pass "ngspice reported an error, as expected"]
+            return [list pass "it failed with an error, as expected"]
         }
-        return [list fail "ngspice ran without the expected error"]
+        return [list fail "it ran without the expected error"]
     }
     if {$failed || $errors} {
-        return [list fail "ngspice failed, see build/tests/$name.log"]
+        return [list fail "it failed, see build/tests/$name.log"]
     }
     set checks [regexp -all -inline -line {^(check_\w+)\s*=\s*(\S+)} $output]
     if {[llength $checks] == 0} {
@@ -83,7 +91,8 @@ proc runDeck {root work deck} {
 }
 
 set failures 0
-foreach deck [lsort [glob -directory [file join $root tests cases] *.sp]] {
+cd $root
+foreach deck [lsort [glob -directory [file join $root tests cases] *.sp *.tcl]] {
     set name [file rootname [file tail $deck]]
     lassign [runDeck $root $work $deck] verdict reason
     if {$verdict eq "pass"} {
