@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh scripts/mismatch_summary.tcl RUN_FOLDER
+# RUN_FOLDER holds one folder CORNER_sample_SEED for each run of the offset
+# bench, each with the run.log that ngspice wrote. The table goes to stdout.
+
+# FIGURES OF ONE RUN
+proc readSample {folder} {
+    set log [file join $folder run.log]
+    if {![file exists $log]} {
+        error "no run.log in $folder"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+
+    set figures {}
+    foreach name {offset_mv raw_offset_mv code_a code_b range} {
+        set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $values] != 2} {
+            error "$log: expected one line '$name = value', found [expr {[llength $values] / 2}]"
+        }
+        set value [lindex $values 1]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "$log: $name is not a number: $value"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# STATISTICS
+proc mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc sigma {values} {
+    if {[llength $values] < 2} {
+        error "a sigma needs two samples or more"
+    }
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# Largest magnitude, with its sign
+proc worst {values} {
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+proc minimum {values} {
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc maximum {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# ONE CORNER
+proc summarise {samples} {
+    foreach name {offset_mv raw_offset_mv code_a code_b range} {
+        set column($name) {}
+    }
+    foreach figures $samples {
+        foreach name [array names column] {
+            lappend column($name) [dict get $figures $name]
+        }
+    }
+    set ranges 0
+    foreach flag $column(range) {
+        if {$flag > 0.5} {
+            incr ranges
+        }
+    }
+    return [dict create \
+        samples [llength $samples] \
+        raw_sigma_mv [sigma $column(raw_offset_mv)] \
+        raw_worst_mv [worst $column(raw_offset_mv)] \
+        code_a_min [minimum $column(code_a)] \
+        code_a_max [maximum $column(code_a)] \
+        code_b_min [minimum $column(code_b)] \
+        code_b_max [maximum $column(code_b)] \
+        range_flags $ranges \
+        mean_mv [mean $column(offset_mv)] \
+        sigma_mv [sigma $column(offset_mv)] \
+        worst_mv [worst $column(offset_mv)]]
+}
+
+# WHOLE RUN
+proc summariseRun {folder} {
+    set corners {}
+    foreach sample [lsort -dictionary [glob -nocomplain -type d -directory $folder *]] {
+        if {![regexp {^(.+)_sample_(\d+)$} [file tail $sample] -> corner seed]} {
+            error "unexpected folder $sample"
+        }
+        dict lappend corners $corner [readSample $sample]
+    }
+    if {[dict size $corners] == 0} {
+        error "no sample folder in $folder"
+    }
+    set result {}
+    dict for {corner samples} $corners {
+        dict set result $corner [summarise $samples]
+    }
+    return $result
+}
+
+proc table {summary} {
+    set lines {}
+    lappend lines "| Corner | Samples | Raw sigma (mV) | Raw worst (mV) | code_a | code_b | RANGE | Mean (mV) | Sigma (mV) | Worst (mV) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    dict for {corner figures} $summary {
+        dict with figures {
+            lappend lines [format "| %s | %d | %.2f | %+.2f | %d to %d | %d to %d | %d | %+.2f | %.2f | %+.2f |" \
+                $corner $samples $raw_sigma_mv $raw_worst_mv \
+                [expr {int($code_a_min)}] [expr {int($code_a_max)}] \
+                [expr {int($code_b_min)}] [expr {int($code_b_max)}] \
+                $range_flags $mean_mv $sigma_mv $worst_mv]
+        }
+    }
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh scripts/mismatch_summary.tcl RUN_FOLDER"
+        exit 2
+    }
+    puts [table [summariseRun [lindex $argv 0]]]
+}
