@@ -28,6 +28,8 @@ foreach trim_code 0 32 63
   let f3db_ghz = f3db/1e9
   echo code $trim_code
   print gain_db f3db_ghz peaking_db
+  set data_file = gain_code{$trim_code}.dat
+  wrdata $data_file gain
   setplot const
 end
 .endc

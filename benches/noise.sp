@@ -11,6 +11,8 @@ rref REF_S REF 25 noisy=0
 
 .control
 noise v(outt, outr) vtap dec 40 1meg 2g
+setplot noise1
+wrdata input_noise.dat inoise_spectrum
 * ngspice reports the integrated totals as rms volts, not squared.
 setplot noise2
 let vin_uv = inoise_total*1e6

@@ -44,6 +44,14 @@ while k < 8
 end
 setplot const
 
+* CURVE FOR THE DATASHEET
+setplot new
+let input_mv = const.amplitude*1e3
+let output_mv = const.gain*const.amplitude*1e3
+setscale input_mv
+wrdata compression.dat output_mv
+setplot const
+
 * 1 DB POINT
 source $ROOT/benches/measure/compression_point.ctl
 print compression_db

@@ -60,5 +60,9 @@ let idd_ma = -idd*1e3
 let code = 32*(v(d5) gt vdd_half) + 16*(v(d4) gt vdd_half) + 8*(v(d3) gt vdd_half) + 4*(v(d2) gt vdd_half) + 2*(v(d1) gt vdd_half) + (v(d0) gt vdd_half)
 meas tran final_code find code at=2.2u
 print bias_up_us bias_settled_us cal_done_us step_gain_db idd_ma final_code
+
+* WAVEFORM FOR THE DATASHEET
+let bias_ua = ir/3.2e3*1e6
+wrdata startup.dat v(vdd) vdiff v(done) code bias_ua
 .endc
 .end

@@ -47,5 +47,12 @@ let span_mv = (diff[63] - diff[0])/2/gain*1e3
 let step_max_mv = vecmax(steps)
 let step_min_mv = vecmin(steps)
 print gain_db lsb_mv span_mv step_max_mv step_min_mv
+
+* TRANSFER FOR THE DATASHEET
+setplot new
+let code = vector(64)
+let offset_mv = const.diff/const.gain*1e3
+setscale code
+wrdata trim_transfer.dat offset_mv
 .endc
 .end
