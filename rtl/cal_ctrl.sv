@@ -3,6 +3,9 @@ module cal_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       dec,
+  input  logic       recal,           // request for a new calibration
+  input  logic       override_en,
+  input  logic [5:0] override_code,   // not synchronized, held before override_en rises
   output logic [5:0] trim,
   output logic       cal,
   output logic       swap,
@@ -18,6 +21,10 @@ module cal_ctrl (
   localparam logic [5:0] WAIT_LAST   = 6'd61;
   localparam logic [5:0] SETTLE_LAST = 6'd3;
   localparam logic [5:0] MID_CODE    = 6'd32;
+
+  // A re-calibration finds the bias up, so it waits only four cycles before
+  // the first trial, as long as the settle between the two searches.
+  localparam logic [5:0] RECAL_START = WAIT_LAST - 6'd3;
 
   typedef enum logic [2:0] {
     WAIT,
@@ -40,6 +47,25 @@ module cal_ctrl (
   end
 
   assign rst_sync_n = reset_sync[1];
+
+  // REQUEST SYNCHRONIZERS
+  logic [2:0] recal_sync;     // two stages, then the previous value for the edge
+  logic [1:0] override_sync;
+  logic       recal_request;
+  logic       override_active;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      recal_sync    <= '0;
+      override_sync <= '0;
+    end else begin
+      recal_sync    <= {recal_sync[1:0], recal};
+      override_sync <= {override_sync[0], override_en};
+    end
+  end
+
+  assign recal_request   = recal_sync[1] & ~recal_sync[2];
+  assign override_active = override_sync[1];
 
   // SEARCH STATE
   state_t     state;
@@ -127,6 +153,19 @@ module cal_ctrl (
             state <= HOLD;
             cal   <= 1'b0;
             done  <= 1'b1;
+          end
+        end
+
+        HOLD: begin
+          if (recal_request) begin
+            state     <= WAIT;
+            count     <= RECAL_START;
+            trial_bit <= 6'b100000;
+            trim      <= MID_CODE;
+            cal       <= 1'b1;
+            done      <= 1'b0;
+          end else begin
+            trim <= override_active ? override_code : mean;
           end
         end
 

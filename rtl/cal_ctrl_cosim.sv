@@ -1,6 +1,6 @@
 // Two-vector shell of cal_ctrl for Verilator and ngspice d_cosim.
 module cal_ctrl_cosim (
-  input  logic [2:0]  din,  // {dec, rst_n, clk}
+  input  logic [10:0] din,  // {override_code, override_en, recal, dec, rst_n, clk}
   output logic [22:0] dout  // {code_b, code_a, range, done, cmp_en, swap, cal, trim}
 );
 
@@ -14,17 +14,20 @@ module cal_ctrl_cosim (
   logic [5:0] code_b;
 
   cal_ctrl core (
-    .clk    (din[0]),
-    .rst_n  (din[1]),
-    .dec    (din[2]),
-    .trim   (trim),
-    .cal    (cal),
-    .swap   (swap),
-    .cmp_en (cmp_en),
-    .done   (done),
-    .range  (range),
-    .code_a (code_a),
-    .code_b (code_b)
+    .clk           (din[0]),
+    .rst_n         (din[1]),
+    .dec           (din[2]),
+    .recal         (din[3]),
+    .override_en   (din[4]),
+    .override_code (din[10:5]),
+    .trim          (trim),
+    .cal           (cal),
+    .swap          (swap),
+    .cmp_en        (cmp_en),
+    .done          (done),
+    .range         (range),
+    .code_a        (code_a),
+    .code_b        (code_b)
   );
 
   assign dout = {code_b, code_a, range, done, cmp_en, swap, cal, trim};
