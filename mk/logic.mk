@@ -11,3 +11,9 @@ $(COSIM): $(RTL)
 	cd $(@D) && ngspice -b -q vlnggen -- --top-module cal_ctrl_cosim -Wall $(abspath $(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $(@D)/.so || { cat $(@D)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv $(@D)/.so $@
+
+# SELF-CHECKING BENCH AND RESET TEST IN ICARUS
+# The same script as the logic bench of sign-off, run in build/logic.
+.PHONY: logic-bench
+logic-bench:
+	tclsh benches/logic/run.tcl
