@@ -1,0 +1,116 @@
+# cal_ctrl
+
+cal_ctrl trims the offset of the proberail chain. It runs two successive-approximation
+searches of the 6-bit trim code on the comparator's decision, one with the comparator
+inputs straight (A) and one with them swapped (B), and applies the rounded mean
+(A + B + 1) >> 1. The swap cancels the comparator's own offset. Every output comes
+from a register, and the logic comes out of reset with code 32 and CAL high.
+
+## Pins
+
+| Pin | Direction | Width | Level | Timing and use |
+|---|---|---|---|---|
+| clk | in | 1 | rising edge | 100 MHz, 50% duty. The comparator evaluates while clk is low. |
+| rst_n | in | 1 | active low | Asserts asynchronously and is released through two synchronizer stages. It must be held low until VDD is valid (the benches release it 50 ns after VDD reaches 90%). |
+| dec | in | 1 | high: trial above the null in search A | Comparator decision, sampled on the rising edge. It must be valid from the falling edge plus the decision time (3.6 ns at ss_cold) and held through the high phase. |
+| recal | in | 1 | rising edge | Request for a new calibration. It passes two synchronizer stages and must stay high for at least two clock cycles. |
+| override_en | in | 1 | active high | Code override. It passes two synchronizer stages. |
+| override_code | in | 6 | binary | Code applied while the override is on. It is not synchronized and must be stable before override_en rises. |
+| trim | out | 6 | binary | Trim code to the DAC (D[5:0]). 32 in reset. |
+| cal | out | 1 | active high | Calibration under way: S_T open and both gates on REF. High in reset. |
+| swap | out | 1 | active high | Comparator inputs swapped, during the settle and search B. |
+| cmp_en | out | 1 | active high | Comparator clocked, from the first trial of A to the last of B. |
+| done | out | 1 | active high | A calibrated code is applied. Low in reset and during every calibration. |
+| range | out | 1 | active high | Search A or B ended at 0 or 63, so the offset may lie outside the trim span. Renewed at each apply step. |
+| code_a | out | 6 | binary | Result of search A, for readout. Renewed at the end of each search A, 0 after reset. |
+| code_b | out | 6 | binary | Result of search B, for readout. Renewed at the end of each search B, 0 after reset. |
+
+## Calibration sequence
+
+Cycles are counted in rising edges of clk from the release of rst_n.
+
+| Step | Cycles | cal | swap | cmp_en | trim |
+|---|---|---|---|---|---|
+| reset synchronizer | 2 | 1 | 0 | 0 | 32 |
+| wait for the bias | 62 | 1 | 0 | 0 | 32 |
+| search A | 24 | 1 | 0 | 1 | trial codes |
+| settle | 4 | 1 | 1 | 1 | 32 |
+| search B | 24 | 1 | 1 | 1 | trial codes |
+| apply | 2 | 1 | 0 | 0 | (A + B + 1) >> 1 |
+
+done rises on the 118th rising edge after the release, 1.18 us at 100 MHz.
+
+Each bit takes four cycles, from bit 5 down to bit 0. The trial code is set on the
+first, the decision of that cycle is discarded, and the bit is decided by a majority
+of the next three decisions. Search A keeps the trial bit when the majority of dec is
+low, and search B, whose inputs are swapped, when it is high. Each search therefore
+ends on the floor of its threshold, and the applied code lies between one code below
+and half a code above the null.
+
+## Re-calibration
+
+The trimmed offset drifts as the chip warms, because the trim step grows with
+temperature while the raw offset barely moves. A rising edge on recal while done is
+high starts a new calibration, from a test controller or a temperature monitor.
+The edge reaches the sequencer on the third rising edge of clk. On that edge done
+falls, cal rises and trim returns to 32. After a wait of four cycles the sequence
+continues with search A, and done rises again 58 cycles after it fell, with code_a,
+code_b, range and trim renewed.
+
+The wait is four cycles because the bias is already up. Only the chain has to settle
+from the tap's signal to the shorted gates, and the DAC from the held code to 32,
+which is the same settling as between the two searches, where the comparator inputs
+swap and the code steps back to 32. The chain's slowest pole, at 2.29 GHz in the
+extracted chain at ss_cold, settles within a nanosecond, and the first decision of each
+trial is discarded as well. A re-calibration has not been simulated on transistors.
+
+A request while a calibration runs is ignored, and that calibration ends with a fresh
+code. A request held high starts one calibration only, and its fall does nothing.
+The output is not valid while done is low, since cal disconnects the tap.
+
+## Code override
+
+While override_en is high and no calibration runs, trim follows override_code. This
+lets a test engineer sweep the DAC or set a known code. trim takes the code on the
+third rising edge after override_en rises, and returns to the calibrated code on the
+third rising edge after it falls. During a calibration the search owns the DAC, and
+an override that is still high takes effect on the cycle after done rises. cal stays
+low and done stays high during the override.
+
+The bits of override_code pass no synchronizer. A change while override_en is high
+reaches trim on the next rising edge, and a change close to that edge can show a
+mixed code for one cycle. For a sweep, the code should be changed with override_en
+low, or the cycle after each change should be ignored.
+
+## Verification
+
+The logic bench (`make logic-bench`, and the logic bench of sign-off) compiles
+cal_ctrl with Icarus around a behavioural chain and comparator. The comparator input
+is the chain gain times the input offset less (code - 32) times the trim step,
+inverted by the swap and shifted by the comparator offset. The gain, the step and the
+comparator offset are read from the Verilog-A model (model/proberail.va, modules
+proberail_chain and proberail_comparator), and the bench fails when the model is
+missing. dec is unknown from each falling edge until the decision time has passed,
+3.6 ns unless a case sets it.
+
+The testbench checks cal, swap, cmp_en, done, trim, code_a, code_b and range at every
+cycle of each case against the sequence above:
+
+- two thresholds just under the next code, in both orders and with an odd sum of A and B
+- searches that end at 0 or 63 in A, in B and in both
+- a decision 4.8 ns after the falling edge, 0.2 ns before it is sampled
+- one flipped decision in every trial, and 100 seeds of random chain and comparator offsets with flips
+- requests during the power-up calibration, a re-calibration after the offset moved, a second request during it, and a request held high
+- the override in operation, and held through a calibration and a re-calibration
+
+It prints each failed check and the total as `failures`. The reset test drives every
+input unknown or toggling among 0, 1, X and Z, then asserts rst_n, and counts every
+sample with an unknown output as `unknowns`, during reset, through 40 cycles after
+the release with the inputs still unknown, and through the calibration that follows.
+
+The model file was not yet in the project when the bench was written, so it was
+run with a stand-in file holding the two modules and their parameters (gain 0.501,
+step 0.81 mV, comparator offset -0.7 mV). `signoff sim signoff/proberail.toml logic
+--corner tt` then gave 0 failures in 118 cases and 0 unknowns in 257 samples. With
+the rounding term of the mean dropped (the planted fault cal_ctrl_rounding), the
+same bench counted 57 failures.
