@@ -3,17 +3,17 @@ module cal_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       dec,
-  input  logic       recal,           // request for a new calibration
+  input  logic       recal,          // request for a new calibration
   input  logic       override_en,
-  input  logic [5:0] override_code,   // not synchronized, held before override_en rises
+  input  logic [5:0] override_code,  // not synchronized, stable before override_en rises
   output logic [5:0] trim,
   output logic       cal,
   output logic       swap,
   output logic       cmp_en,
   output logic       done,
   output logic       range,
-  output logic [5:0] code_a,     // search A result, readout
-  output logic [5:0] code_b      // search B result, readout
+  output logic [5:0] code_a,         // search A result, readout
+  output logic [5:0] code_b          // search B result, readout
 );
 
   // PARAMETERS
