@@ -279,7 +279,7 @@ module cal_ctrl_tb;
     end
   endtask
 
-  // Override raised or dropped in the low phase; trim follows on the third
+  // Override raised or dropped in the low phase. trim follows on the third
   // rising edge.
   task automatic set_override(input logic enable, input logic [5:0] code, input int cycles);
     logic [5:0] trim_before;
