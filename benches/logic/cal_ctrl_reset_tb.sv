@@ -86,7 +86,7 @@ module cal_ctrl_reset_tb;
       #3 sample("reset held");
     end
 
-    // RELEASE AFTER A FALLING EDGE; INPUTS STAY UNKNOWN FOR 40 CYCLES
+    // RELEASE AFTER A FALLING EDGE, INPUTS UNKNOWN FOR 40 MORE CYCLES
     #2 clk = 1'b1;
     #5 clk = 1'b0;
     #1 rst_n = 1'b1;
