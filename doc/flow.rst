@@ -1,0 +1,166 @@
+Calibration logic through OpenROAD
+==================================
+
+cal_ctrl is taken from ``rtl/cal_ctrl.sv`` to a routed and filled layout
+by the stock OpenROAD-flow-scripts Makefile for ihp-sg13g2, at a 10 ns
+clock. Synthesis reads the SystemVerilog through read_slang. Every step
+after synthesis loads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty of the PDK's standard cells, so placement, clock-tree and routing
+repair see both extremes. ``flow/run.tcl`` runs the flow with all results
+under ``build/flow/``, then times the routed design and prints the figures
+that sign-off judges. It is the bench ``flow`` of
+``signoff/proberail.toml`` and the target ``make flow``.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``CORNERS``
+     - slow fast
+     - the stock flow repairs one corner otherwise
+   * - ``HOLD_SLACK_MARGIN``
+     - 0.1 ns
+     - hold repair with some margin over sign-off
+   * - ``DIE_AREA``, ``CORE_AREA``
+     - 140.16 x 137.34 um, core 104.64 x 102.06 um
+     - 47% utilization, with room for the registers of the coming
+       re-calibration request and code override
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the Liberty fanout limit of 8 binds the clock tree too
+   * - ``MAKE_TRACKS``
+     - 0.48 um in x, 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - ``FASTROUTE_TCL``
+     - layer adjustment 0.3 on Metal2 to Metal5
+     - the setting given for ihp-sg13g2 in the sign-off tool's notes on
+       closing (the platform's is 0.05)
+   * - ``FILL_CELLS``
+     - sg13g2_fill_1, sg13g2_fill_2
+     - the platform's decap_4 and decap_8 are left out of the fill, as
+       the same notes give for this kit
+   * - ``NUM_CORES``
+     - 2
+     - the flow and both timing sessions use two threads
+
+The core origin is placed on the site grid (0.48 by 0.42 um), so the tracks
+meet the cell pins.
+
+Constraints
+-----------
+
+``flow/constraint.sdc`` holds one clock of 10 ns with 0.2 ns of setup and
+0.05 ns of hold uncertainty, and a 5% derate (early 0.95, late 1.05) on
+every cell and net. Budgets count from the clock at the port, not from the
+mean arrival at the registers, because the comparator and its clock gate
+take CLK at the top level ahead of this block's tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Budget
+     - Reason
+   * - dec
+     - 4.0 ns max, 0 ns min after the falling edge
+     - the comparator evaluates while CLK is low and holds DEC through the
+       high phase. 3.6 ns is its decision time at ss_cold, and 0.4 ns covers
+       the clock inverter and gate ahead of it and the buffer after it.
+   * - rst_n
+     - 5 ns max to the synchronizer, no hold check
+     - asserts asynchronously and is released through the two-stage
+       synchronizer inside
+   * - other inputs
+     - 3.0 ns max, 0 ns min after the rising edge
+     - none today. The re-calibration request and override ports will
+       fall in this group without an edit.
+   * - every output
+     - settled 1.0 ns before the falling edge, unchanged until 0.1 ns
+       after the rising edge
+     - CMP_EN gates the comparator clock with CLK low (a NAND with the
+       inverted clock), so it must be stable through the low phase. The
+       other outputs are held to the same window.
+
+Inputs are driven by sg13g2_buf_1 (clk by sg13g2_buf_4). Each output is
+loaded with 20 fF, which is a kit buffer and inverter at the analog block
+(about 5 fF) and some 15 fF of wire.
+
+Timing and checks after routing
+-------------------------------
+
+``flow/run.tcl`` opens ``6_final.odb`` with ``6_final.spef`` (the flow's
+OpenRCX extraction, nominal rules) once with the slow and once with the
+fast Liberty, with clocks propagated and the committed SDC read again. One
+view is loaded in each session, so no corner's clock latency leaks into the
+other's checks. The worst setup slack includes recovery and the reset's max
+delay, and the worst hold slack includes removal. ``check_setup`` must be
+clean, or the run fails.
+
+``violations`` is the sum of the detailed router's DRC markers (the report,
+checked against the router's last count in its log), the antenna pin
+violations that ``check_antennas`` finds in the routed design, and signal
+nets left without a wire. The script exits non-zero when the flow fails,
+a tool is missing, or a report or figure is missing or cannot be read. Its
+parsers are in ``flow/reports.tcl`` and are tested by
+``tests/cases/flow_*.tcl``.
+
+Results
+-------
+
+Figures of ``signoff sim signoff/proberail.toml flow -j 1`` on this machine,
+confirmed unchanged by ``make flow`` afterwards:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - violations
+     - 0
+     - 0
+   * - setup_slack_slow_ns
+     - -0.316
+     - 0 min, missed
+   * - hold_slack_slow_ns
+     - 0.385
+     - 0 min
+   * - setup_slack_fast_ns
+     - 0.343
+     - 0 min
+   * - hold_slack_fast_ns
+     - 0.136
+     - 0 min
+
+The bench took 3 min 53 s on the clock and ``make flow`` 3 min 48 s, both
+on two threads. The routed block has 299 cells (46 registers, 178
+multi-input gates, 20 inverters, 44 repair and port buffers, 9 clock buffers
+and 2 clock-load inverters) and 4792 um2 of cell area. Routing uses Metal2
+and Metal3 almost alone (7.3 mm of wire). The picture is
+``doc/layout/cal_ctrl.png``, written by ``make flow-png`` from the last run.
+
+The setup miss at the slow corner is on the decision path from DEC to the
+trim, code_a and code_b registers. DEC reaches the port 9.04 ns after the rising edge
+and then passes the port buffer, the majority vote, a fanout buffer and
+three levels of the bit update, 1.24 ns in all at the slow corner with the
+derate, while the registers need it 0.92 ns after the port. 17 endpoints
+miss. Repair after clock-tree synthesis and after global routing left
+-0.37 and -0.45 ns.
+The fix is in the RTL: the next values of these registers for DEC at 0 and
+at 1 can be formed from the votes ahead of time and selected by DEC in the
+last gate. The fast corner meets setup with 0.34 ns.
+
+Not done
+--------
+
+- The flow's ``make lvs`` fails as installed and is not run. No KLayout DRC
+  of the GDS is run either.
+- Both corners use the one nominal extraction that the flow writes.
+- The block is not judged by a sign-off configuration of kind block, so its
+  clock tree, port buffers and electrical limits are checked only by the
+  flow itself.
