@@ -29,6 +29,37 @@ comparator reads the two pad outputs through a swap crossbar, and cal_ctrl
 runs one search with the inputs straight and one with them swapped, then
 applies the rounded mean of the two codes.
 
+## Pins
+
+The analog block (spice/proberail.spice) and its calibration logic
+(rtl/cal_ctrl.sv) are delivered together. The table gives the pins of the
+pair as the chip sees them; D[5:0], CAL, SWAP, CMP_EN and DEC join the two
+inside the IP through kit buffer cells.
+
+| Pin | Dir | Level | Timing and use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | Quiet analog supply and ground. |
+| TAP | in | -120 to +120 mV about REF | Sensed ground tap, DC coupled, driven through 25 ohm in the benches. |
+| REF | in | near VSS | Quiet reference. |
+| OUTT, OUTR | out | 90 to 250 mV DC | Into a 50 ohm pad each. The signal is OUTT - OUTR, about half of TAP - REF. |
+| clk | in | 1.2 V CMOS | 100 MHz, 50% duty. The comparator evaluates while clk is low. |
+| rst_n | in | active low | Held low until VDD is valid, then released; asserts asynchronously. |
+| recal | in | rising edge | Re-calibration request, through two synchronizer stages; held high for two cycles at least. |
+| override_en | in | active high | Code override, through two synchronizer stages. |
+| override_code[5:0] | in | binary | Code applied while the override is on; stable before override_en rises. |
+| done | out | active high | A calibrated (or overriding) code is applied and TAP is connected. |
+| range | out | active high | A search ended at 0 or 63: the offset may lie outside the trim span. |
+| code_a[5:0], code_b[5:0] | out | binary | Results of the two searches, for readout. |
+
+After reset is released, done rises on the 118th rising edge of clk
+(1.18 us at 100 MHz). A rising edge of recal while done is high starts a
+new calibration: done falls on the third edge, cal disconnects TAP, and
+done rises again 58 cycles later. While override_en is high and no
+calibration runs, the DAC takes override_code; when it falls the
+calibrated code returns. The sequence, cycle by cycle, is in
+doc/cal_ctrl.md, and the datasheet (doc/datasheet.md) gives the
+re-calibration rule.
+
 ## Layout of the repository
 
 | Path | Contents |
