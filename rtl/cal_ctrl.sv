@@ -75,15 +75,93 @@ module cal_ctrl (
   logic [1:0] votes;      // first two compares of the bit
 
   // BIT DECISION
-  logic       majority;
-  logic       keep;
-  logic [5:0] result;
+  // DEC comes late in the cycle, so every register that it decides has its
+  // next value worked out for both decisions, and DEC only selects between
+  // them in the last gate. The keep attributes stop synthesis from merging
+  // DEC back into the deeper logic.
+  logic       majority_high;  // majority of three with the third compare high
+  logic       majority_low;
+  logic [5:0] result_high;
+  logic [5:0] result_low;
   logic [5:0] mean;
 
-  assign majority = (votes[0] & votes[1]) | (votes[0] & dec) | (votes[1] & dec);
-  assign keep     = (state == SEARCH_B) ? majority : ~majority;
-  assign result   = keep ? trim : (trim & ~trial_bit);
-  assign mean     = 6'(({1'b0, code_a} + {1'b0, code_b} + 7'd1) >> 1);
+  (* keep *) logic [5:0] trim_high, trim_low;
+  (* keep *) logic [5:0] code_a_high, code_a_low;
+  (* keep *) logic [5:0] code_b_high, code_b_low;
+
+  assign majority_high = votes[0] | votes[1];
+  assign majority_low  = votes[0] & votes[1];
+  assign mean          = 6'(({1'b0, code_a} + {1'b0, code_b} + 7'd1) >> 1);
+
+  // Search A keeps the trial bit on a low majority, search B on a high one.
+  function automatic logic [5:0] decided(input logic majority);
+    logic keep;
+    keep = (state == SEARCH_B) ? majority : ~majority;
+    return keep ? trim : (trim & ~trial_bit);
+  endfunction
+
+  assign result_high = decided(majority_high);
+  assign result_low  = decided(majority_low);
+
+  // NEXT CODES FOR EITHER DECISION
+  always_comb begin
+    trim_high   = trim;
+    trim_low    = trim;
+    code_a_high = code_a;
+    code_a_low  = code_a;
+    code_b_high = code_b;
+    code_b_low  = code_b;
+    case (state)
+      SEARCH_A, SEARCH_B: begin
+        if (phase == 2'd3) begin
+          if (!trial_bit[0]) begin
+            trim_high = result_high | (trial_bit >> 1);
+            trim_low  = result_low | (trial_bit >> 1);
+          end else if (state == SEARCH_A) begin
+            code_a_high = result_high;
+            code_a_low  = result_low;
+            trim_high   = MID_CODE;
+            trim_low    = MID_CODE;
+          end else begin
+            code_b_high = result_high;
+            code_b_low  = result_low;
+          end
+        end
+      end
+
+      APPLY: begin
+        if (count == 6'd0) begin
+          trim_high = mean;
+          trim_low  = mean;
+        end
+      end
+
+      HOLD: begin
+        if (recal_request) begin
+          trim_high = MID_CODE;
+          trim_low  = MID_CODE;
+        end else begin
+          trim_high = override_active ? override_code : mean;
+          trim_low  = trim_high;
+        end
+      end
+
+      default: ;
+    endcase
+  end
+
+  // CODE REGISTERS
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      trim   <= MID_CODE;
+      code_a <= '0;
+      code_b <= '0;
+    end else begin
+      trim   <= dec ? trim_high : trim_low;
+      code_a <= dec ? code_a_high : code_a_low;
+      code_b <= dec ? code_b_high : code_b_low;
+    end
+  end
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_sync_n) begin
@@ -93,9 +171,6 @@ module cal_ctrl (
       phase     <= '0;
       trial_bit <= 6'b100000;
       votes     <= '0;
-      code_a    <= '0;
-      code_b    <= '0;
-      trim      <= MID_CODE;
       cal       <= 1'b1;
       swap      <= 1'b0;
       cmp_en    <= 1'b0;
@@ -120,17 +195,13 @@ module cal_ctrl (
           if (phase == 2'd3) begin
             if (!trial_bit[0]) begin
               trial_bit <= trial_bit >> 1;
-              trim      <= result | (trial_bit >> 1);
             end else if (state == SEARCH_A) begin
               state     <= SETTLE;
-              code_a    <= result;
               count     <= '0;
               trial_bit <= 6'b100000;
-              trim      <= MID_CODE;
               swap      <= 1'b1;
             end else begin
               state  <= APPLY;
-              code_b <= result;
               count  <= '0;
               swap   <= 1'b0;
               cmp_en <= 1'b0;
@@ -147,7 +218,6 @@ module cal_ctrl (
         APPLY: begin
           count <= count + 6'd1;
           if (count == 6'd0) begin
-            trim  <= mean;
             range <= (code_a == 6'd0) | (code_a == 6'd63) | (code_b == 6'd0) | (code_b == 6'd63);
           end else begin
             state <= HOLD;
@@ -161,11 +231,8 @@ module cal_ctrl (
             state     <= WAIT;
             count     <= RECAL_START;
             trial_bit <= 6'b100000;
-            trim      <= MID_CODE;
             cal       <= 1'b1;
             done      <= 1'b0;
-          end else begin
-            trim <= override_active ? override_code : mean;
           end
         end
 
