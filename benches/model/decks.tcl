@@ -1,0 +1,222 @@
+# Deck writing and running for the model bench and the model records.
+
+# SIMULATOR SET-UP
+proc pdk_file {args} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set path [file join $pdk_root ihp-sg13g2 {*}$args]
+    if {![file exists $path]} {
+        error "pdk_file: $path does not exist"
+    }
+    return $path
+}
+
+proc stdcell_netlist {} {
+    return [pdk_file libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+}
+
+proc model_library {root} {
+    set path [file join $root build model proberail.osdi]
+    if {![file exists $path]} {
+        error "model_library: $path does not exist, run make first"
+    }
+    return $path
+}
+
+# The kit's MOS models and the chain model are OSDI libraries, which ngspice
+# loads from .spiceinit in the folder that it starts in.
+proc spiceinit {root} {
+    set lines {"set num_threads=1" "set ng_nomodcheck"}
+    foreach library {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend lines "osdi [pdk_file libs.tech ngspice osdi $library.osdi]"
+    }
+    lappend lines "osdi [model_library $root]"
+    return "[join $lines \n]\n"
+}
+
+# DECKS
+# Project files are copied in with every .include $ROOT/... expanded in
+# place, as ngspice knows no $ROOT; other files are included by path.
+proc inline_file {root path} {
+    if {![file exists $path]} {
+        error "inline_file: $path does not exist"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.include\s+\$ROOT/(\S+)\s*$} $line -> relative]} {
+            lappend lines [inline_file $root [file join $root $relative]]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc include_files {root files} {
+    set text ""
+    foreach path $files {
+        set path [file normalize $path]
+        if {[string first "$root/" $path] == 0} {
+            append text "* [string range $path [string length $root/] end]\n"
+            append text "[inline_file $root $path]\n"
+        } else {
+            if {![file exists $path]} {
+                error "include_files: $path does not exist"
+            }
+            append text ".include $path\n"
+        }
+    }
+    return $text
+}
+
+proc chain_deck {root title files body} {
+    return "$title\n[include_files $root $files]\n$body\n"
+}
+
+# The model of the chain at code 32 in place of the transistors, with the
+# same pad loads, as a deck with the given parameters.
+proc model_deck {root title files parameters body} {
+    set text "$title\n[include_files $root $files]\n"
+    append text "[model_card chain_fit $parameters]\n"
+    append text "[inline_file $root [file join $root benches model model_static.spice]]\n"
+    append text "$body\n"
+    return $text
+}
+
+proc model_card {name parameters} {
+    set fields {}
+    dict for {key value} $parameters {
+        lappend fields [format "%s=%.6g" $key $value]
+    }
+    return ".model $name proberail_chain [join $fields { }]"
+}
+
+# RUNS
+# Writes the deck into its own folder and runs ngspice there. An exit code,
+# an error line or an aborted analysis fails the run.
+proc run_deck {folder deck} {
+    global root
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts -nonewline $handle [spiceinit $root]
+    close $handle
+    set handle [open [file join $folder run.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    set handle [open [file join $folder run.log]]
+    set log [read $handle]
+    close $handle
+    if {$failed} {
+        error "run_deck: ngspice failed in $folder: $message"
+    }
+    if {[regexp -nocase -line {^\s*error.*$|^.*simulation\(s\) aborted.*$|^.*timestep too small.*$|^.*no such vector.*$|^.*is not available.*$} $log line]} {
+        error "run_deck: $folder/run.log: [string trim $line]"
+    }
+}
+
+# Values that a deck echoes as "fit_result NAME VALUE". Each name must be
+# there exactly once with a finite number.
+proc read_results {log names} {
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set results {}
+    foreach name $names {
+        set matches [regexp -all -inline -line "^fit_result $name\\s+(\\S*)\\s*$" $text]
+        if {[llength $matches] != 2} {
+            error "read_results: $log holds [expr {[llength $matches]/2}] values of $name"
+        }
+        set value [lindex $matches 1]
+        if {![is_finite $value]} {
+            error "read_results: $name is '$value' in $log"
+        }
+        dict set results $name $value
+    }
+    return $results
+}
+
+# TONES
+# Two sine sources in series on TAP through 25 ohm, REF held.
+proc tone_sources {} {
+    return {
+* TONES ON TAP THROUGH 25 OHM, REF HELD
+vtone1 TAP_S TONE_MID dc 0 sin(0 0 100meg) ac 0
+vtone2 TONE_MID 0 dc 0 sin(0 0 120meg)
+rtap TAP_S TAP 25
+vref REF_S 0 0
+rref REF_S REF 25
+}
+}
+
+# Control lines of the 100 MHz amplitude sweep and the two-tone run. Each
+# record is linearized to the 10 ps step and written as tone_N.txt and
+# two_tone.txt.
+proc tone_control {amplitudes tone settle window two_amplitude low high two_settle two_window} {
+    set text "\n* AMPLITUDE SWEEP AT [format %g [expr {$tone/1e6}]] MHz\n"
+    set index 0
+    foreach amplitude $amplitudes {
+        append text "alter @vtone1\[sin\] = \[ 0 $amplitude $tone \]\n"
+        append text "alter @vtone2\[sin\] = \[ 0 0 $high \]\n"
+        append text "tran 10p [expr {$settle + $window}] 0 10p\n"
+        append text "let tone_signal = v(outt) - v(outr)\n"
+        append text "linearize tone_signal\n"
+        append text "wrdata tone_$index.txt tone_signal\n"
+        incr index
+    }
+    append text "\n* TWO TONES\n"
+    append text "alter @vtone1\[sin\] = \[ 0 $two_amplitude $low \]\n"
+    append text "alter @vtone2\[sin\] = \[ 0 $two_amplitude $high \]\n"
+    append text "tran 10p [expr {$two_settle + $two_window}] 0 10p\n"
+    append text "let tone_signal = v(outt) - v(outr)\n"
+    append text "linearize tone_signal\n"
+    append text "wrdata two_tone.txt tone_signal\n"
+    return $text
+}
+
+# A control block that writes tables with one scale column and a header.
+proc control_block {lines} {
+    return ".control\nset wr_singlescale\nset wr_vecnames\n$lines\n.endc\n.end\n"
+}
+
+# Samples of a record from start to stop, both included.
+proc record_window {path start stop} {
+    set table [read_table $path {time tone_signal}]
+    set times {}
+    set values {}
+    set interval [expr {[lindex [dict get $table time] 1] - [lindex [dict get $table time] 0]}]
+    set tolerance [expr {1e-3*$interval}]
+    foreach time [dict get $table time] value [dict get $table tone_signal] {
+        if {$time >= $start - $tolerance && $time <= $stop + $tolerance} {
+            lappend times $time
+            lappend values $value
+        }
+    }
+    if {[lindex $times end] < $stop - $tolerance} {
+        error "record_window: $path ends at [lindex $times end] s, before $stop s"
+    }
+    return [list $times $values]
+}
+
+proc tone_gains {folder amplitudes tone settle window} {
+    set gains {}
+    set index 0
+    foreach amplitude $amplitudes {
+        lassign [record_window [file join $folder tone_$index.txt] $settle [expr {$settle + $window}]] times values
+        lappend gains [expr {[tone_amplitude $times $values $tone]/$amplitude}]
+        incr index
+    }
+    return $gains
+}
+
+proc two_tone_dbc {folder low high settle window} {
+    lassign [record_window [file join $folder two_tone.txt] $settle [expr {$settle + $window}]] times values
+    return [second_order_dbc $times $values $low $high]
+}
