@@ -75,8 +75,11 @@ module proberail_comparator(INP, INN, OUT, VDD, VSS);
   inout INP, INN, OUT, VDD, VSS;
   electrical INP, INN, OUT, VDD, VSS;
 
-  parameter real offset = 0.0;                       // V, input referred
-  parameter real sharpness = 10000 from (0:inf);     // 1/V, slope at the trip point is half VDD times this
+  // Comparator bench at tt with matched devices, signoff sim
+  // signoff/proberail.toml comparator --corner tt --samples 0, which reads
+  // 0 mV on its 0.2 mV staircase.
+  parameter real offset = 0.0;                              // V, input referred
+  parameter real sharpness = 10000 from (0:inf);            // 1/V, the slope at the trip point is half VDD times this
 
   // Newton starts from all nodes at 0 V, so nothing here divides by the supply.
   analog begin

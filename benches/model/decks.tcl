@@ -1,5 +1,3 @@
-# Deck writing and running for the model bench and the model records.
-
 # SIMULATOR SET-UP
 proc pdk_file {args} {
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -85,12 +83,26 @@ proc model_deck {root title files parameters body} {
     return $text
 }
 
+# With no parameters the model keeps the defaults of its source, the tt fit.
 proc model_card {name parameters} {
     set fields {}
     dict for {key value} $parameters {
         lappend fields [format "%s=%.6g" $key $value]
     }
-    return ".model $name proberail_chain [join $fields { }]"
+    return [string trimright ".model $name proberail_chain [join $fields { }]"]
+}
+
+# A parameter default of the model source, from its line
+# "parameter real NAME = VALUE".
+proc model_default {root name} {
+    set handle [open [file join $root model proberail.va]]
+    set text [read $handle]
+    close $handle
+    set matches [regexp -all -inline -line "^\\s*parameter\\s+real\\s+$name\\s*=\\s*(\[-+0-9.eE\]+)" $text]
+    if {[llength $matches] != 2 || ![is_finite [lindex $matches 1]]} {
+        error "model_default: no single default of $name in model/proberail.va"
+    }
+    return [lindex $matches 1]
 }
 
 # RUNS
@@ -156,25 +168,29 @@ rref REF_S REF 25
 }
 }
 
-# Control lines of the 100 MHz amplitude sweep and the two-tone run. Each
-# record is linearized to the 10 ps step and written as tone_N.txt and
-# two_tone.txt.
-proc tone_control {amplitudes tone settle window two_amplitude low high two_settle two_window} {
+# Control lines of an amplitude sweep of the first tone and of a two-tone
+# run. Each record is linearized to the 10 ps step and written as
+# tone_N.txt or two_tone.txt.
+proc sweep_control {amplitudes tone settle window} {
     set text "\n* AMPLITUDE SWEEP AT [format %g [expr {$tone/1e6}]] MHz\n"
     set index 0
     foreach amplitude $amplitudes {
         append text "alter @vtone1\[sin\] = \[ 0 $amplitude $tone \]\n"
-        append text "alter @vtone2\[sin\] = \[ 0 0 $high \]\n"
+        append text "alter @vtone2\[sin\] = \[ 0 0 $tone \]\n"
         append text "tran 10p [expr {$settle + $window}] 0 10p\n"
         append text "let tone_signal = v(outt) - v(outr)\n"
         append text "linearize tone_signal\n"
         append text "wrdata tone_$index.txt tone_signal\n"
         incr index
     }
-    append text "\n* TWO TONES\n"
-    append text "alter @vtone1\[sin\] = \[ 0 $two_amplitude $low \]\n"
-    append text "alter @vtone2\[sin\] = \[ 0 $two_amplitude $high \]\n"
-    append text "tran 10p [expr {$two_settle + $two_window}] 0 10p\n"
+    return $text
+}
+
+proc two_tone_control {amplitude low high settle window} {
+    set text "\n* TWO TONES\n"
+    append text "alter @vtone1\[sin\] = \[ 0 $amplitude $low \]\n"
+    append text "alter @vtone2\[sin\] = \[ 0 $amplitude $high \]\n"
+    append text "tran 10p [expr {$settle + $window}] 0 10p\n"
     append text "let tone_signal = v(outt) - v(outr)\n"
     append text "linearize tone_signal\n"
     append text "wrdata two_tone.txt tone_signal\n"

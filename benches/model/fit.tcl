@@ -1,6 +1,3 @@
-# Fitting and measuring procedures of the model bench. Every procedure
-# raises an error on input it cannot read, so a caller never gets a zero.
-
 # TABLES
 # Reads a file written by ngspice's wrdata with wr_singlescale and
 # wr_vecnames set: one header line of vector names, then one row of numbers
@@ -261,6 +258,21 @@ proc tone_amplitude {times values frequency} {
         set quadrature [expr {$quadrature + $value*cos($omega*$time)}]
     }
     return [expr {2*hypot($in_phase, $quadrature)/($count - 1)}]
+}
+
+# Mean of a uniformly sampled record over count - 1 intervals, which is
+# exact for a whole number of periods.
+proc record_mean {times values} {
+    require_numbers record_mean $times 2
+    require_numbers record_mean $values 2
+    if {[llength $values] != [llength $times]} {
+        error "record_mean: [llength $times] times and [llength $values] values"
+    }
+    set sum 0.0
+    foreach value [lrange $values 0 end-1] {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum/([llength $values] - 1)}]
 }
 
 # Second-order product at the difference of two tones against the first

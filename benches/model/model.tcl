@@ -1,7 +1,3 @@
-# Fits the Verilog-A model of the chain to the transistors at one corner,
-# then runs the model with the fitted parameters beside them. Prints only
-# figures on stdout; the decks and logs stay in $SIGNOFF_DIR.
-
 set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir fit.tcl]
 source [file join $script_dir decks.tcl]
@@ -127,8 +123,8 @@ set folder [file join $work transistor_tones]
 set deck [chain_deck $root "proberail model fit, tones on TAP through the transistors at $corner" \
     [list $header $netlist [stdcell_netlist] [file join $root benches chain_static.spice]] \
     [tone_sources]]
-append deck [control_block [tone_control $amplitudes $tone $tone_settle $tone_window \
-    $two_tone_amplitude $two_tone_low $two_tone_high $two_tone_settle $two_tone_window]]
+append deck [control_block "[sweep_control $amplitudes $tone $tone_settle $tone_window][two_tone_control \
+    $two_tone_amplitude $two_tone_low $two_tone_high $two_tone_settle $two_tone_window]"]
 run_deck $folder $deck
 
 set transistor_gains [tone_gains $folder $amplitudes $tone $tone_settle $tone_window]
@@ -182,7 +178,7 @@ echo "fit_result midband_gain $&midband_gain"
 noise v(outt, outr) vtone1 dec 40 1meg 2g
 echo "fit_result noise_total $&inoise_total"
 alter @vtone1[acmag] = 0
-}][tone_control $amplitudes $tone $tone_settle $tone_window \
+}][sweep_control $amplitudes $tone $tone_settle $tone_window][two_tone_control \
     $two_tone_amplitude $two_tone_low $two_tone_high $two_tone_settle $two_tone_window]"]
 run_deck $folder $deck
 set model_results [read_results [file join $folder run.log] {midband_gain noise_total}]
@@ -191,6 +187,8 @@ set p1db_model [compression_point $amplitudes $model_gains]
 set im2_model [two_tone_dbc $folder $two_tone_low $two_tone_high $two_tone_settle $two_tone_window]
 
 # FIGURES
+# Every "name = value" line on stdout is read as a figure, so nothing else
+# is printed there.
 set gain_transistor_db [expr {20*log10([dict get $results midband_gain])}]
 set gain_model_db [expr {20*log10([dict get $model_results midband_gain])}]
 set figures [list \

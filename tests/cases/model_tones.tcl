@@ -13,6 +13,10 @@ for {set i 0} {$i <= 5000} {incr i} {
 set amplitude [tone_amplitude $times $values 100e6]
 puts "check_amplitude = [expr {abs($amplitude - 0.3) < 1e-4}]"
 
+# DC UNDER THE TONES
+set mean [record_mean $times $values]
+puts "check_mean = [expr {abs($mean - 0.05) < 1e-6}]"
+
 # EACH TONE ORDER AGAINST ITS OWN FIRST TONE
 set low_first [second_order_dbc $times $values 100e6 120e6]
 set high_first [second_order_dbc $times $values 120e6 100e6]
