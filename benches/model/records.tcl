@@ -93,13 +93,13 @@ foreach amplitude $amplitudes transistor_level [dict get $means shift_transistor
 write_columns [file join $records dc_shift.dat] {amplitude_v transistor_shift_v model_shift_v} $rows
 
 # LONG TWO-TONE SPECTRUM OF THE MODEL
-# 1 us after 10 ns of settling, so every product of 100 and 120 MHz falls
+# 2 us after 10 ns of settling, so every product of 100 and 120 MHz falls
 # on a 1 MHz bin of the rectangular window.
 set spectrum_control [control_block {
 set specwindow=none
 alter @vtone1[sin] = [ 0 0.02 100e6 ]
 alter @vtone2[sin] = [ 0 0.02 120e6 ]
-tran 10p 1.01u 10n 10p
+tran 10p 2.01u 10n 10p
 let tone_signal = v(outt) - v(outr)
 linearize tone_signal
 spec 0 1g 1meg tone_signal
