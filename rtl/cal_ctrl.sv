@@ -94,14 +94,15 @@ module cal_ctrl (
   assign mean          = 6'(({1'b0, code_a} + {1'b0, code_b} + 7'd1) >> 1);
 
   // Search A keeps the trial bit on a low majority, search B on a high one.
-  function automatic logic [5:0] decided(input logic majority);
+  function automatic logic [5:0] decided(input logic majority, input logic search_b,
+                                         input logic [5:0] code, input logic [5:0] bit_mask);
     logic keep;
-    keep = (state == SEARCH_B) ? majority : ~majority;
-    return keep ? trim : (trim & ~trial_bit);
+    keep = search_b ? majority : ~majority;
+    return keep ? code : (code & ~bit_mask);
   endfunction
 
-  assign result_high = decided(majority_high);
-  assign result_low  = decided(majority_low);
+  assign result_high = decided(majority_high, state == SEARCH_B, trim, trial_bit);
+  assign result_low  = decided(majority_low, state == SEARCH_B, trim, trial_bit);
 
   // NEXT CODES FOR EITHER DECISION
   always_comb begin
