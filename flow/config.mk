@@ -5,7 +5,10 @@ export DESIGN_NAME = cal_ctrl
 export PLATFORM = ihp-sg13g2
 
 # DESIGN
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cal_ctrl.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cal_ctrl.sv $(PROJECT_ROOT)/rtl/cal_ctrl_select.sv
+# DEC selects the next codes in a module of its own, which keeps it out of
+# the deeper logic, because it arrives late in the cycle.
+export SYNTH_KEEP_MODULES = cal_ctrl_select
 export SDC_FILE = $(PROJECT_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

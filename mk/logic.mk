@@ -2,7 +2,7 @@
 # vlnggen names its library after the first .v file and finds none among
 # .sv files, so it writes a bare .so that is renamed here.
 COSIM := $(BUILD)/cosim/cal_ctrl_cosim.so
-RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
+RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_select.sv rtl/cal_ctrl_cosim.sv
 
 logic: $(COSIM)
 

@@ -77,17 +77,18 @@ module cal_ctrl (
   // BIT DECISION
   // DEC comes late in the cycle, so every register that it decides has its
   // next value worked out for both decisions, and DEC only selects between
-  // them in the last gate. The keep attributes stop synthesis from merging
-  // DEC back into the deeper logic.
+  // them in cal_ctrl_select, which synthesis keeps as a module of its own so
+  // that DEC is not merged back into the deeper logic.
   logic       majority_high;  // majority of three with the third compare high
   logic       majority_low;
   logic [5:0] result_high;
   logic [5:0] result_low;
   logic [5:0] mean;
 
-  (* keep *) logic [5:0] trim_high, trim_low;
-  (* keep *) logic [5:0] code_a_high, code_a_low;
-  (* keep *) logic [5:0] code_b_high, code_b_low;
+  logic [5:0] trim_high, trim_low;
+  logic [5:0] code_a_high, code_a_low;
+  logic [5:0] code_b_high, code_b_low;
+  logic [5:0] trim_next, code_a_next, code_b_next;
 
   assign majority_high = votes[0] | votes[1];
   assign majority_low  = votes[0] & votes[1];
@@ -152,15 +153,22 @@ module cal_ctrl (
   end
 
   // CODE REGISTERS
+  cal_ctrl_select select (
+    .dec     (dec),
+    .if_high ({trim_high, code_a_high, code_b_high}),
+    .if_low  ({trim_low, code_a_low, code_b_low}),
+    .chosen  ({trim_next, code_a_next, code_b_next})
+  );
+
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       trim   <= MID_CODE;
       code_a <= '0;
       code_b <= '0;
     end else begin
-      trim   <= dec ? trim_high : trim_low;
-      code_a <= dec ? code_a_high : code_a_low;
-      code_b <= dec ? code_b_high : code_b_low;
+      trim   <= trim_next;
+      code_a <= code_a_next;
+      code_b <= code_b_next;
     end
   end
 

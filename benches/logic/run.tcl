@@ -12,7 +12,7 @@ file mkdir $work
 # Compiles and runs one testbench around the RTL, and keeps its log.
 proc simulate {root work name plusargs} {
     set binary [file join $work $name.vvp]
-    set sources [list [file join $root rtl cal_ctrl.sv] [file join $root benches logic $name.sv]]
+    set sources [list [file join $root rtl cal_ctrl.sv] [file join $root rtl cal_ctrl_select.sv] [file join $root benches logic $name.sv]]
     if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $binary {*}$sources 2>@1} output]} {
         error "iverilog failed on $name:\n$output"
     }
