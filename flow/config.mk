@@ -6,9 +6,10 @@ export PLATFORM = ihp-sg13g2
 
 # DESIGN
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cal_ctrl.sv $(PROJECT_ROOT)/rtl/cal_ctrl_select.sv
-# DEC selects the next codes in a module of its own, which keeps it out of
-# the deeper logic, because it arrives late in the cycle.
-export SYNTH_KEEP_MODULES = cal_ctrl_select
+# DEC selects the next codes in cal_ctrl_select, which its keep_hierarchy
+# attribute keeps out of the deeper logic, because DEC arrives late in the
+# cycle. The module's name is mangled on reading, so SYNTH_KEEP_MODULES can't
+# name it.
 export SDC_FILE = $(PROJECT_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

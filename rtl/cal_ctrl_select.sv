@@ -1,4 +1,5 @@
 // Late decision select of cal_ctrl, kept apart in synthesis.
+(* keep_hierarchy *)
 module cal_ctrl_select (
   input  logic        dec,
   input  logic [17:0] if_high,
