@@ -28,8 +28,8 @@ Flow
      - hold repair with some margin over sign-off
    * - ``DIE_AREA``, ``CORE_AREA``
      - 140.16 x 137.34 um, core 104.64 x 102.06 um
-     - 47% utilization, with room for the registers of the coming
-       re-calibration request and code override
+     - room for the registers of the re-calibration request and code
+       override (62% utilization with them)
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 um
      - the Liberty fanout limit of 8 binds the clock tree too
@@ -75,10 +75,11 @@ take CLK at the top level ahead of this block's tree.
      - 5 ns max to the synchronizer, no hold check
      - asserts asynchronously and is released through the two-stage
        synchronizer inside
-   * - other inputs
+   * - recal, override_en, override_code
      - 3.0 ns max, 0 ns min after the rising edge
-     - none today. The re-calibration request and override ports will
-       fall in this group without an edit.
+     - recal and override_en pass two synchronizer stages; override_code
+       must be stable before override_en rises, and the budget bounds its
+       path into the trim register all the same
    * - every output
      - settled 1.0 ns before the falling edge, unchanged until 0.1 ns
        after the rising edge
@@ -112,8 +113,8 @@ parsers are in ``flow/reports.tcl`` and are tested by
 Results
 -------
 
-Figures of ``signoff sim signoff/proberail.toml flow -j 1`` on this machine,
-confirmed unchanged by ``make flow`` afterwards:
+Figures of ``make flow`` on this machine, on the RTL with the late
+decision select (``rtl/cal_ctrl_select.sv``):
 
 .. list-table::
    :header-rows: 1
@@ -125,35 +126,29 @@ confirmed unchanged by ``make flow`` afterwards:
      - 0
      - 0
    * - setup_slack_slow_ns
-     - -0.316
-     - 0 min, missed
-   * - hold_slack_slow_ns
-     - 0.385
-     - 0 min
-   * - setup_slack_fast_ns
-     - 0.343
-     - 0 min
-   * - hold_slack_fast_ns
      - 0.136
      - 0 min
+   * - hold_slack_slow_ns
+     - 0.364
+     - 0 min
+   * - setup_slack_fast_ns
+     - 0.523
+     - 0 min
+   * - hold_slack_fast_ns
+     - 0.122
+     - 0 min
 
-The bench took 3 min 53 s on the clock and ``make flow`` 3 min 48 s, both
-on two threads. The routed block has 299 cells (46 registers, 178
-multi-input gates, 20 inverters, 44 repair and port buffers, 9 clock buffers
-and 2 clock-load inverters) and 4792 um2 of cell area. Routing uses Metal2
-and Metal3 almost alone (7.3 mm of wire). The picture is
-``doc/layout/cal_ctrl.png``, written by ``make flow-png`` from the last run.
+The flow took 257 s on the clock on two threads. The routed block has 439
+cells on the 140.16 x 137.34 um die, 52 of them registers, and 6374 um2 of
+design area (62% of the core). Routing uses Metal2 and Metal3 almost alone.
+The picture is ``doc/layout/cal_ctrl.png``, written by ``make flow-png``
+from the last run.
 
-The setup miss at the slow corner is on the decision path from DEC to the
-trim, code_a and code_b registers. DEC reaches the port 9.04 ns after the rising edge
-and then passes the port buffer, the majority vote, a fanout buffer and
-three levels of the bit update, 1.24 ns in all at the slow corner with the
-derate, while the registers need it 0.92 ns after the port. 17 endpoints
-miss. Repair after clock-tree synthesis and after global routing left
--0.37 and -0.45 ns.
-The fix is in the RTL: the next values of these registers for DEC at 0 and
-at 1 can be formed from the votes ahead of time and selected by DEC in the
-last gate. The fast corner meets setup with 0.34 ns.
+The worst setup path at the slow corner runs from DEC, 4.0 ns after the
+falling edge, through the port buffer, one fanout buffer and the select's
+mux2 into the trim register: 0.87 ns from the port with the derate. The
+first cut of the RTL, which let DEC into the majority vote and three levels
+of the bit update, missed by 0.316 ns (doc/failures/dec_setup_slack.rst).
 
 Not done
 --------
