@@ -33,5 +33,7 @@ bcmpn CMPN VSS v = v(swap) > {vdd/2} ? v(outt) : v(outr)
 ncmp CMPP CMPN DEC VDD VSS comparator_fit
 
 * CALIBRATION LOGIC
-xlogic VDD VSS CLK RST_N DEC D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
+* Re-calibration request and code override held idle
+xlogic VDD VSS CLK RST_N DEC VSS VSS VSS VSS VSS VSS VSS VSS
++ D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
 + A5 A4 A3 A2 A1 A0 B5 B4 B3 B2 B1 B0 cal_ctrl_sim
