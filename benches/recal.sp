@@ -20,9 +20,9 @@ rref REF_S REF 25
 
 * OVERRIDE AND REQUEST
 * The override code is 16 when search A ended at 32 or above and 48 otherwise,
-* so it lies at least 14 codes from the calibrated one in every sample. It is
-* taken from the readout of search A, which holds from the end of that search
-* to the next one, well before override_en rises.
+* so it lies across mid-scale and about 16 codes from the calibrated one in
+* every sample. It is taken from the readout of search A, which holds from the
+* end of that search to the next one, well before override_en rises.
 vover_en OVER_EN_S 0 pwl(0 0 1.3u 0 1.30005u {vdd} 1.36u {vdd} 1.36005u 0)
 rover_en OVER_EN_S OVERRIDE_EN 25
 bover5 OVER5_S 0 v={vdd} - v(a5)

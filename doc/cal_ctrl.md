@@ -62,7 +62,7 @@ from the tap's signal to the shorted gates, and the DAC from the held code to 32
 which is the same settling as between the two searches, where the comparator inputs
 swap and the code steps back to 32. The chain's slowest pole, at 2.29 GHz in the
 extracted chain at ss_cold, settles within a nanosecond, and the first decision of each
-trial is discarded as well. A re-calibration has not been simulated on transistors.
+trial is discarded as well.
 
 A request while a calibration runs is ignored, and that calibration ends with a fresh
 code. A request held high starts one calibration only, and its fall does nothing.
@@ -114,3 +114,52 @@ step 0.81 mV, comparator offset -0.7 mV). `signoff sim signoff/proberail.toml lo
 --corner tt` then gave 0 failures in 118 cases and 0 unknowns in 257 samples. With
 the rounding term of the mean dropped (the planted fault cal_ctrl_rounding), the
 same bench counted 57 failures.
+
+## Re-calibration and override on transistors
+
+The recal bench (benches/recal.sp) runs the whole chain with cal_ctrl acting through
+d_cosim, as the offset bench does for the power-up calibration. The supply is settled,
+rst_n is released at 50 ns, and the offset bench's noise current acts on OUTT while
+done is low, which covers the re-calibration too. After done rises the bench drives:
+
+| Time (us) | Input | Use |
+|---|---|---|
+| 1.26 to 1.30 | TAP at 10 mV | chain gain |
+| 1.30 to 1.36 | override_en high, override_code 16 or 48 | override step and return |
+| 1.40 to 1.43 | recal high | re-calibration, done back at 2.005 us |
+
+The override code is 48 when search A ended below 32 and 16 otherwise, so it lies
+across mid-scale from the calibrated code. The trim step it is compared with comes from
+the same run, as the output difference between code 32 in the bias wait and the
+second trial of search A (16 or 48), over the gain. The bench ends at 2.04 us and takes
+about 5.5 CPU minutes a run. Every event of the re-calibration is measured from the
+rise of recal, and one that never comes fails its measure and voids the run.
+
+We ran `make recal` (sweeps/recal.toml, `signoff run sweeps/recal.toml --only spec -j 2`)
+once at tt, ss_cold and ff_hot, with 3 mismatch samples at tt. The sense pair, self-bias,
+start-up circuit and trim DAC were simulated from the extraction of their drawn layouts
+(capacitance only, the sense pair and DAC with parallel fingers merged), and every other
+block and the kit cells from their schematics. All 14 rows passed in 1076 s on 2 cores.
+
+| Run | Code first | Code second | Offset first (mV) | Offset second (mV) | Trim step (mV) | Codes apart | Override step error (mV) | Error (steps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 31 | 32 | -0.40 | 0.40 | 0.81 | 17 | -0.12 | -0.15 |
+| ss_cold | 31 | 32 | -0.31 | 0.31 | 0.63 | 17 | -0.12 | -0.19 |
+| ff_hot | 31 | 32 | -0.51 | 0.51 | 1.03 | 17 | -0.13 | -0.12 |
+| tt sample 1 | 32 | 31 | 0.37 | -0.43 | 0.82 | -16 | 0.08 | 0.10 |
+| tt sample 2 | 37 | 37 | -0.02 | -0.02 | 0.79 | -21 | 0.19 | 0.23 |
+| tt sample 3 | 39 | 39 | 0.20 | 0.20 | 0.82 | -23 | -0.12 | -0.14 |
+
+In every run the trim code took override_code exactly and went back to the calibrated
+code when override_en fell, done stayed high and cal low through the override. On the
+request, done fell and cal rose on the same edge (1.425 us), search A began 4 cycles
+later, and done rose again 58 cycles after it fell, 60.5 cycles after recal rose. The
+limits were a code change of at most one, 61 cycles from the request (58 plus the three
+of the synchronizer and edge detector), an override step error within half a trim step,
+and the specification's 1.5 mV on the offset after the re-calibration.
+
+Note that the chain without mismatch has its null between codes 31 and 32, so the noise
+picks one or the other in each calibration, and the three corners moved by one code.
+The run does not cover a re-calibration at another temperature than the first, a
+request during a calibration, or an override held through a re-calibration on the
+transistors. These remain covered by the logic bench only.
