@@ -139,7 +139,7 @@ We ran `make recal` (sweeps/recal.toml, `signoff run sweeps/recal.toml --only sp
 once at tt, ss_cold and ff_hot, with 3 mismatch samples at tt. The sense pair, self-bias,
 start-up circuit and trim DAC were simulated from the extraction of their drawn layouts
 (capacitance only, the sense pair and DAC with parallel fingers merged), and every other
-block and the kit cells from their schematics. All 14 rows passed in 1076 s on 2 cores.
+block and the kit cells from their schematics. All 14 rows with limits passed in 1076 s on 2 cores.
 
 | Run | Code first | Code second | Offset first (mV) | Offset second (mV) | Trim step (mV) | Codes apart | Override step error (mV) | Error (steps) |
 |---|---|---|---|---|---|---|---|---|
