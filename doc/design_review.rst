@@ -244,18 +244,32 @@ schematic; ``signoff run signoff/proberail.toml`` is the sign-off run.
    * - h
      - Drift of the trimmed offset over temperature: the step grows from
        0.75 to 1.0 mV from -20 to 100 C while the raw offset barely moves.
-     - Not taken, and not simulated. A unit current set by a fixed voltage
-       across an rppd matched to R1 would track gm1, but it needs its own
-       voltage reference and mirror beside the DAC, and the current sources
-       above S1 had only 0.37 V of headroom at ss_cold in the first chain
-       (repair a), which a resistor-set unit would share. The drift is measured and stated instead;
-       the re-calibration request of cal_ctrl, which comes with the rest of
-       the logic, is to bound it.
+     - A flat step was not taken, and not simulated. A unit current set by
+       a fixed voltage across an rppd matched to R1 would track gm1, but it
+       needs its own voltage reference and mirror beside the DAC, and the
+       current sources above S1 had only 0.37 V of headroom at ss_cold in
+       the first chain (repair a), which a resistor-set unit would share.
+       The drift is measured instead and bounded by the re-calibration
+       request of cal_ctrl (recal), with the rule in the datasheet.
      - ``make drift`` (sweeps/drift.toml, tt, 24 mismatch samples, op
        runs, drawn blocks extracted): a code found at -20 C reads at 100 C
        a mean of -0.01 mV, sigma 1.49 mV, from -2.17 to +3.04 mV (6 of 24
        outside +-1.5 mV); one found at 25 C reads a mean of 0.12 mV, sigma
        0.94 mV, from -1.22 to +2.22 mV (2 of 24 outside). An earlier run on
        the schematic netlists, whose mismatch draws differ, read sigma 1.27
-       and 0.86 mV. The rows stay in signoff/pending
-       (drift_trimmed_offset).
+       and 0.86 mV. The same run reads the drift alone, from 25 C with the
+       code held: sigma 0.112 mV per 10 K, linear to 75 K (0.858 mV), and
+       0.495 mV down to -20 C. ``make recal`` shows the request on the
+       transistors (doc/cal_ctrl.md); the logic bench has a re-calibration
+       case.
+   * - i
+     - Even-order distortion: only TAP moves, so the square law of the
+       output follower into 50 ohm is not cancelled, and a tanh model shows
+       neither the second-order products nor the rectified DC shift.
+     - The model's compression carries a second-order term,
+       Vs cosh(b)^2 (tanh(x/Vs + b) - tanh(b)), with b fitted from a
+       DC transfer with TAP alone (doc/model.rst).
+     - Model bench at each corner (two 20 mV tones at 100 and 120 MHz):
+       second-order product -42.8, -40.9 and -44.6 dBc on the transistors
+       against -42.0, -40.1 and -43.9 dBc on the model. DC shift against
+       amplitude in the datasheet, from ``make model-records``.

@@ -23,7 +23,7 @@ carries a second-order term:
 The factor cosh(b)^2 keeps the small-signal slope at one, so the gain stays
 the fitted gain for any b. Its series is x - tanh(b) x^2 / Vs + ..., which
 gives the even-order products and the rectified DC shift that the square
-law of the output followers makes when only TAP moves (finding 10 of the
+law of the output followers makes when only TAP moves (row i of the
 review of the first chain). Two real poles (fp1, fp2) follow, and each pad
 is driven by a Thevenin source of resistance rout around the output level,
 with half the differential output of each sign. Level and gain are those

@@ -67,14 +67,16 @@ re-calibration rule.
 | xschem/ | leaf cells: input_switches, sense_pair, self_bias, startup, trim_dac, out_buffer, swap_switches, comparator |
 | spice/proberail.spice | hand-written top level with kit standard cells on every logic input and on DEC, and the wire and n-well estimates that no drawn block holds |
 | layout/ | one Magic script for each drawn block: sense_pair, self_bias, startup, trim_dac |
-| rtl/ | cal_ctrl and its two-vector wrapper for Verilator and d_cosim |
+| rtl/ | cal_ctrl, its late decision select, and its two-vector wrapper for Verilator and d_cosim |
+| model/ | Verilog-A model of the chain and of the comparator (doc/model.rst) |
+| flow/ | cal_ctrl through the PDK's stock OpenROAD flow (doc/flow.rst) |
 | spice/cal_ctrl_cosim.spice | cal_ctrl as a d_cosim instance with its bridges |
-| benches/ | ngspice testbenches, one per figure group |
-| scripts/ | the merged extraction of a drawn block (Magic) and the layout pictures (KLayout) |
+| benches/ | ngspice testbenches, one per figure group; the model bench (benches/model/) and the Icarus testbench and reset test of cal_ctrl (benches/logic/) |
+| scripts/ | the merged extraction of a drawn block (Magic), the layout pictures (KLayout), the datasheet's curves (gnuplot) and the summary of the longer mismatch run |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sweeps/ | runs outside CI: crossings of the specification's ranges, drift of the trimmed offset |
+| sweeps/ | runs outside CI: crossings of the specification's ranges, drift of the trimmed offset, re-calibration and override on the transistors, model records |
 | tests/ | own tests and planted faults |
-| doc/ | design review, drawn blocks, crossings, and notes on design failures |
+| doc/ | datasheet, design review, calibration logic, model, flow, drawn blocks, crossings, mismatch, and notes on design failures |
 
 ## Results
 
@@ -154,10 +156,13 @@ whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 19 and
 
 ## Tools
 
-The build needs ngspice 45 with XSPICE d_cosim, Verilator, xschem, Magic
-with the PDK's device generators, KLayout's Python module (`$PYTHON_EXE`,
-else `python3`), GNU make, g++ and the IHP SG13G2 PDK in
-`$PDK_ROOT/ihp-sg13g2`. Sign-off needs the `signoff` command, which judges
+The build needs ngspice 45 with XSPICE d_cosim, Verilator, OpenVAF,
+xschem, Magic with the PDK's device generators, KLayout's Python module
+(`$PYTHON_EXE`, else `python3`), GNU make, g++ and the IHP SG13G2 PDK in
+`$PDK_ROOT/ihp-sg13g2`. The logic bench needs Icarus Verilog, the flow
+OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`, and the
+datasheet's curves gnuplot (Debian's gnuplot-nox, which the script
+installs where it is missing). Sign-off needs the `signoff` command, which judges
 every row of the specification at every corner and runs DRC, LVS and
 extraction on the drawn blocks. Only a run whose last line is `SIGNOFF
 PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in
@@ -173,9 +178,19 @@ Run the tests:
 
     make test
 
-Runs outside CI: `make crossings` (doc/crossings.rst), `make drift` (the
-drift of the trimmed offset) and `make layout-png` (the pictures in
-doc/layout/).
+Runs outside CI:
+
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | skewed and crossed corners | doc/crossings.rst |
+| `make drift` | drift of the trimmed offset, 24 samples at tt | doc/datasheet.md, doc/design_review.rst |
+| `make mismatch` | offset bench, 30 samples at each corner, drawn with another seed than CI's | doc/mismatch.rst |
+| `make recal` | re-calibration request and override on the transistors | doc/cal_ctrl.md |
+| `make model-records` | transfer to +-300 mV, DC shift, two-tone spectrum and calibration over input offsets, with the model | doc/model.rst |
+| `make logic-bench` | the logic bench alone | |
+| `make flow` | cal_ctrl through OpenROAD | doc/flow.rst |
+| `make layout-png`, `make flow-png` | pictures of the drawn blocks and of the routed cal_ctrl | doc/layout/ |
+| `make datasheet-png` | the datasheet's curves from the last whole sign-off run | doc/datasheet/ |
 
 CI (`.ci/run`) installs what it needs, builds everything, runs `make test`
 and then `signoff run` on every configuration in signoff/: proberail (the
