@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/datasheet_plots.tcl [RUN_FOLDER [OUT_FOLDER]]
+# Usage: tclsh scripts/datasheet_plots.tcl [RUN_FOLDER [OUT_FOLDER [RECORDS_FOLDER]]]
 # Writes the datasheet's curves as PNGs from the data files that the ac,
 # noise, p1db, trim and startup benches leave in each run folder of a whole
-# sign-off run (default build/signoff/proberail, into doc/datasheet). The
+# sign-off run (default build/signoff/proberail, into doc/datasheet), and
+# from the model records of make model-records (default build/records). The
 # PNGs in doc/datasheet are committed; this script writes them again.
 
 set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/proberail"}]
 set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/datasheet"}]
+set records [expr {[llength $argv] > 2 ? [lindex $argv 2] : "build/records"}]
 set corners {tt ss_cold ff_hot}
 
 # GNUPLOT
@@ -108,3 +110,25 @@ plot $out startup [list \
     "set key bottom right" \
     "plot '$path' using (\$1*1e6):8 with lines lw 2 title 'trim code', '' using (\$1*1e6):10 with lines lw 2 title 'bias current (uA)'" \
     "unset multiplot"]
+
+# TRANSFER AND DC SHIFT, TAP ALONE
+# Record files carry a header line of column names.
+foreach name {transfer.dat dc_shift.dat} {
+    if {![file exists [file join $records $name]]} {
+        error "missing record [file join $records $name]; run make model-records first"
+    }
+}
+set path [file join $records transfer.dat]
+plot $out transfer [list \
+    "set key top left" \
+    "set xlabel 'TAP - REF (mV)'" \
+    "set ylabel 'OUTT - OUTR (mV)'" \
+    "set title 'DC transfer with TAP alone, tt'" \
+    "plot '$path' skip 1 using (\$1*1e3):(\$2*1e3) with lines lw 3 title 'transistors', '' skip 1 using (\$1*1e3):(\$3*1e3) with lines lw 1 dt 2 title 'model'"]
+set path [file join $records dc_shift.dat]
+plot $out dc_shift [list \
+    "set key top left" \
+    "set xlabel 'Tone amplitude at TAP, 100 MHz, peak (mV)'" \
+    "set ylabel 'DC shift of OUTT - OUTR (mV)'" \
+    "set title 'Rectified DC shift, tt'" \
+    "plot '$path' skip 1 using (\$1*1e3):(\$2*1e3) with linespoints lw 2 title 'transistors', '' skip 1 using (\$1*1e3):(\$3*1e3) with linespoints lw 1 dt 2 title 'model'"]
