@@ -60,6 +60,7 @@ foreach corner $corners {
 }
 plot $out input_noise [list \
     "set logscale xy" \
+    "set xrange \[1e6:2e9\]" \
     "set format x '1e%T'" \
     "set xlabel 'Frequency (Hz)'" \
     "set ylabel 'Input noise (nV/sqrt(Hz))'" \

@@ -15,13 +15,20 @@ proc readSample {folder} {
 
     set figures {}
     foreach name {offset_mv raw_offset_mv code_a code_b range} {
-        set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
-        if {[llength $values] != 2} {
-            error "$log: expected one line '$name = value', found [expr {[llength $values] / 2}]"
+        # The measure and the print of one figure both give a line; they must agree.
+        set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $matches] == 0} {
+            error "$log: no line '$name = value'"
         }
-        set value [lindex $values 1]
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "$log: $name is not a number: $value"
+        set value {}
+        foreach {line found} $matches {
+            if {![string is double -strict $found] || [string match -nocase *n* $found]} {
+                error "$log: $name is not a number: $found"
+            }
+            if {$value ne {} && abs($found - $value) > 1e-6 * max(1.0, abs($value))} {
+                error "$log: $name reads both $value and $found"
+            }
+            set value $found
         }
         dict set figures $name $value
     }

@@ -9,6 +9,8 @@ proc writeSample {folder name offset raw codeA codeB range} {
     file mkdir [file join $folder $name]
     set handle [open [file join $folder $name run.log] w]
     puts $handle "Circuit: offset"
+    puts $handle "code_a              =  $codeA"
+    puts $handle "range                                        $range"
     puts $handle "offset_mv = $offset"
     puts $handle "raw_offset_mv = $raw"
     puts $handle "code_a = $codeA"
