@@ -80,8 +80,8 @@ re-calibration rule.
 
 ## Results
 
-Figures from one `signoff run signoff/proberail.toml -j 7` on this
-machine, worst value over the three corners tt, ss_cold and ff_hot, and
+Figures from one `signoff run signoff/proberail.toml -j 5` on this
+machine (SIGNOFF PASS), worst value over the three corners tt, ss_cold and ff_hot, and
 over 10 mismatch samples at each corner where the row has them. The run
 simulates the sense pair, self-bias, start-up circuit and trim DAC from the
 extraction of their drawn layouts (capacitance only; the sense pair and DAC
@@ -111,6 +111,12 @@ each run, whose drawn cells are headed "extracted by the project" and
 | common-mode rejection, 100 MHz (stretch) | 30 dB | 42.9 dB | ff_hot | extracted |
 | -3 dB bandwidth (stretch) | 3 GHz | 2.29 GHz, missed | ss_cold | extracted |
 | comparator offset alone, at tt | +-3 mV | -0.7 mV | tt | schematic |
+| Verilog-A model midband gain against the transistors | 0.5 dB max | 0.003 dB | all | model and extracted |
+| failed checks of the logic bench | 0 max | 0 | | Icarus, RTL |
+| outputs unknown after reset | 0 max | 0 | | Icarus, RTL |
+| violations of the routed cal_ctrl | 0 max | 0 | | OpenROAD flow |
+| setup / hold slack, slow corner, 5% derate | 0 min | 0.136 / 0.364 ns | slow | OpenROAD flow |
+| setup / hold slack, fast corner, 5% derate | 0 min | 0.523 / 0.122 ns | fast | OpenROAD flow |
 
 The calibrated offset averages +0.01, -0.03 and +0.06 mV at tt, ss_cold and
 ff_hot with a sigma of 0.33, 0.25 and 0.57 mV, and no search ends at 0 or
@@ -148,11 +154,11 @@ extracted:
 |---|---|---|---|
 | startup, whole chain from a 1 us supply ramp | 2.35 us | 258 s | 5 min |
 | offset, one sample with the supply settled and noise acting | 1.5 us | 167 s | 3 min |
+| model, block runs, fit and model runs at one corner | | 113 s (the model bench's own count) | |
+| logic, Icarus testbench and reset test | | about 1 s | |
+| flow, cal_ctrl through OpenROAD on two threads | | 257 s on the clock | |
 
-The whole `signoff run signoff/proberail.toml -j 7` took 134 CPU minutes
-and 19.5 minutes on the clock, most of it in the 30 offset samples. The
-whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 19 and
-21 minutes on the clock (137 and 151 CPU minutes) in two runs.
+Most of a whole sign-off run goes into the 30 offset samples.
 
 ## Tools
 

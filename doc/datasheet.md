@@ -1,0 +1,276 @@
+# proberail datasheet
+
+proberail is a DC-coupled ground-bounce monitor for IHP SG13G2 at 1.2 V.
+It senses a core-ground tap (TAP) against a quiet reference (REF) from DC
+to 2 GHz and drives the difference, at about half amplitude, into two
+50 ohm test-pad outputs (OUTT, OUTR). At power-up a calibration trims the
+offset of the whole chain, buffers and comparator included, through a
+6-bit current DAC. The trimmed code is then held, and a re-calibration can
+be requested at any time.
+
+```
+ TAP --[S_T]--+ G1                    S1                 OUTT -- pad -- 50R
+              |        +-----------+      +----------+    |
+            [S_C] cal  | sense_pair|------|out_buffer|----+----+
+              |        | M1..M4    |      +----------+         |
+ REF --[S_R]--+ G2     |           |      +----------+    +----|-[swap]-- comparator -- DEC
+                       |           |------|out_buffer|----+    |
+                       +-----------+ S2   +----------+    OUTR-+-- pad -- 50R
+        self_bias + startup --VBP--> sense_pair, trim_dac
+        trim_dac: code x Iu --> S1, (63 - code) x Iu --> S2
+        cal_ctrl: CAL, SWAP, CMP_EN, D[5:0] <-- DEC;  clk, rst_n, recal, override
+```
+
+The sensing pair is two PMOS source followers with their bodies on their
+sources, so the follower gain stays near one, biased by a constant-gm
+self-bias with a start-up circuit. NMOS followers drive the pads about
+150 mV above ground. A PMOS-input StrongARM comparator reads the two pad
+outputs through a swap crossbar, and the calibration logic (cal_ctrl) runs
+two successive-approximation searches, the second with the comparator's
+inputs swapped, and applies the rounded mean of the two codes, so the
+comparator's own offset cancels.
+
+## Pins
+
+| Pin | Dir | Level | Timing and use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | Quiet analog supply and ground. |
+| TAP | in | within +-120 mV of REF | Sensed ground tap, DC coupled. |
+| REF | in | near VSS | Quiet reference. |
+| OUTT, OUTR | out | 90 to 250 mV DC | Each into a 50 ohm pad. The signal is OUTT - OUTR, about half of TAP - REF. |
+| clk | in | CMOS, VDD | 100 MHz, 50% duty. The comparator evaluates while clk is low. |
+| rst_n | in | active low | Held low until VDD is valid, then released. Asserts asynchronously and is released through two synchronizer stages. |
+| recal | in | rising edge | Re-calibration request, through two synchronizer stages. Held high for two cycles at least. |
+| override_en | in | active high | Code override, through two synchronizer stages. |
+| override_code[5:0] | in | binary | Code applied while the override is on. Must be stable before override_en rises. |
+| done | out | active high | A calibrated or overriding code is applied and TAP is connected. |
+| range | out | active high | A search ended at 0 or 63, so the offset may lie outside the trim span. |
+| code_a[5:0], code_b[5:0] | out | binary | Results of the straight and swapped searches, for readout. |
+
+D[5:0], CAL, SWAP, CMP_EN and DEC join the analog block and cal_ctrl inside
+the IP through kit buffer cells.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -20 to 100 C |
+| Clock | 100 MHz, 50% duty |
+| TAP and REF source | 25 ohm, edges of 50 ps or slower |
+| Output load | pad model and 50 ohm to ground on each of OUTT and OUTR |
+| Input range | TAP within +-120 mV of REF for 1 dB compression or less |
+
+## Operation
+
+At power-up rst_n is held low until VDD is valid. After its release the
+logic waits 64 cycles for the self-bias, then runs search A (inputs
+straight) and search B (inputs swapped), 24 cycles each with four cycles
+between them, and applies (A + B + 1) >> 1 two cycles later. done rises on
+the 118th rising edge of clk after the release, 1.18 us at 100 MHz. During
+calibration CAL opens the tap switch S_T and shorts both gates to REF, so
+the outputs carry no signal until done rises. Each bit is decided by a
+majority of three comparisons after one settling cycle.
+
+A rising edge of recal while done is high starts a new calibration. done
+falls on the third rising edge after the request, the tap is disconnected,
+and done rises again 58 cycles (0.58 us) later with the new code. A request
+while a calibration runs is ignored.
+
+While override_en is high and no calibration runs, the DAC takes
+override_code, for a test engineer who sweeps the trim or sets a known
+code; when it falls the calibrated code returns. done stays high, and the
+tap stays connected.
+
+range rises when either search ends at code 0 or 63. The chain's offset
+then lies outside the trim span (about +-22 mV referred to the input at
+the cold corners and +-30 mV at the hot ones), and the offset after
+calibration is not bounded.
+
+The cycle-by-cycle sequence is in doc/cal_ctrl.md.
+
+## Results
+
+Each figure names its run and its source. "Extracted" means that the run
+simulated the sense pair, self-bias, start-up circuit and trim DAC from
+their drawn layouts (capacitance only) and every other block from its
+schematic; "schematic" means every block from its schematic; "model" is the
+Verilog-A model. Unless another run is named, the figures come from one
+whole `signoff run signoff/proberail.toml -j 5` on this machine, which
+ended SIGNOFF PASS, and give the worst value over the corners tt (1.2 V,
+25 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 100 C).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Midband differential gain, worst code | -10 dB min | -5.70 dB | -6.00 dB | -5.52 dB | extracted |
+| -3 dB bandwidth, worst of codes 0, 32, 63, TAP alone | 2 GHz min | 2.77 GHz | 2.29 GHz | 3.31 GHz | extracted |
+| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 201 uV | 203 uV | 208 uV | extracted |
+| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 199 uV | | | schematic, `signoff run signoff/noise_schematic.toml` |
+| Offset after calibration, worst of 10 samples, noise acting | +-1.5 mV | -0.48 to +0.37 mV | -0.37 to +0.41 mV | -0.96 to +0.90 mV | extracted |
+| Output DC level, each pad, codes 0, 32 and 63 | 90 to 250 mV | 149.0 to 162.4 mV | 114.8 to 124.7 mV | 190.6 to 207.8 mV | extracted |
+| Input 1 dB compression, 100 MHz | 120 mV min | 483 mV | 360 mV | 574 mV | extracted |
+| Lowest output at 120 mV peak, 100 MHz | 40 mV min | 99.6 mV | 66.5 mV | 141.1 mV | extracted |
+| Trim step referred to the input | 1.3 mV max | 0.81 mV | 0.62 mV | 1.03 mV | extracted |
+| Calibration done after VDD at 90% of a 1 us ramp | 2 us max | 1.23 us | 1.23 us | 1.23 us | extracted, logic in Verilator |
+| Self-bias settled within 10% after VDD at 90% | 2 us max | 0 us | 0 us | 0 us | extracted |
+| Gain of a 40 mV TAP step after calibration | -10 dB min | -5.51 dB | -5.78 dB | -5.35 dB | extracted, logic in Verilator |
+| Supply current after calibration | 12 mA max | 8.78 mA | | | extracted |
+| Common-mode rejection at 100 MHz, worst of 10 samples (stretch) | 30 dB | 44.2 dB | 47.3 dB | 42.9 dB | extracted |
+| Model midband gain against the transistors | 0.5 dB max | 0.003 dB | 0.003 dB | 0.003 dB | model and extracted |
+| Logic bench failures | 0 | 0 | | | Icarus, cal_ctrl RTL |
+| Unknown outputs after reset | 0 | 0 | | | Icarus, cal_ctrl RTL |
+| Routed cal_ctrl: violations | 0 | 0 | | | OpenROAD flow |
+| Setup and hold slack, slow corner, 5% derate | 0 min | 0.136 / 0.364 ns | | | OpenROAD flow |
+| Setup and hold slack, fast corner, 5% derate | 0 min | 0.523 / 0.122 ns | | | OpenROAD flow |
+
+The self-bias is within 10% of its final current before VDD reaches 90%,
+so its row reads 0 us. The bandwidth misses the 3 GHz stretch goal at
+tt and ss_cold. The trim span is +-25.5 mV referred to the input at tt,
++-19.6 mV at ss_cold and +-32.4 mV at ff_hot.
+
+## Offset and mismatch
+
+The offset row of the sign-off run holds 10 mismatch samples at each
+corner (seeds 1 to 10). A longer run outside CI, `make mismatch`, runs the
+same offset bench over 30 samples at each corner with another draw (seeds
+20001 to 20030), drawn blocks extracted, noise acting; its summary
+(scripts/mismatch_summary.tcl) is in doc/mismatch.rst.
+
+| Corner | Raw offset sigma | code_a, code_b | RANGE | Calibrated mean | Calibrated sigma | Calibrated worst |
+|---|---|---|---|---|---|---|
+| tt | 5.28 mV | 15 to 44, 18 to 40 | 0 of 30 | +0.04 mV | 0.29 mV | -0.62 mV |
+| ss_cold | 3.50 mV | 17 to 46, 18 to 40 | 0 of 30 | +0.04 mV | 0.24 mV | +0.48 mV |
+| ff_hot | 7.93 mV | 13 to 46, 14 to 45 | 0 of 30 | -0.09 mV | 0.48 mV | -1.11 mV |
+
+All 90 samples of the longer run lie within +-1.5 mV after calibration, at
+the temperature of the calibration.
+
+## Temperature drift and re-calibration
+
+The calibration finds its code at one temperature, and the trimmed offset
+then drifts, because the trim step grows with temperature (0.62 mV at
+ss_cold to 1.03 mV at ff_hot) while the raw offset barely moves. `make
+drift` (tt, 24 mismatch samples, op runs, drawn blocks extracted) holds the
+nearest code found at 25 C and reads the offset at other temperatures,
+less the offset at 25 C:
+
+| Temperature change from 25 C | Sigma | Range over 24 samples |
+|---|---|---|
+| +10 K | 0.112 mV | -0.18 to +0.23 mV |
+| +20 K | 0.224 mV | -0.36 to +0.45 mV |
+| +40 K | 0.452 mV | -0.72 to +0.92 mV |
+| +75 K | 0.858 mV | -1.39 to +1.74 mV |
+| -45 K | 0.495 mV | -1.00 to +0.84 mV |
+
+The drift is linear in the temperature change, 11.2 uV/K in sigma and
+23 uV/K at worst of the 24 samples. The sigmas were computed from the
+run's values.csv. A code found at -20 C and read at 100 C gives a sigma of
+1.49 mV, with 6 of 24 samples outside +-1.5 mV.
+
+The residual after calibration reaches -1.11 mV at ff_hot in the longer
+mismatch run, which leaves 0.39 mV of the +-1.5 mV limit for drift. At
+three times the drift sigma (34 uV/K) that is 11.6 K, and at the worst of
+the 24 drift samples 17 K. **Request a re-calibration (recal) whenever the
+die temperature has moved by more than 10 K since the last calibration.**
+It takes 0.58 us, during which the tap is disconnected and done is low.
+The drift was measured at tt, where the step is 0.81 mV; at ff_hot the
+step is 1.03 mV, and the drift there was not run.
+
+## Even-order distortion
+
+Only TAP moves in use, so the square law of the output followers into
+50 ohm is not cancelled. Two tones of 20 mV at 100 and 120 MHz give a
+second-order product at 20 MHz of -42.8, -40.9 and -44.6 dBc at tt,
+ss_cold and ff_hot (model bench, extracted), and a tone rectifies into a
+DC shift of the differential output. From `make model-records` at tt
+(100 MHz tone at TAP, REF held):
+
+| Tone amplitude, peak | DC shift at the pads, extracted | Referred to the input | Model |
+|---|---|---|---|
+| 20 mV | 0.04 mV | 0.07 mV | 0.04 mV |
+| 50 mV | 0.24 mV | 0.45 mV | 0.26 mV |
+| 80 mV | 0.61 mV | 1.16 mV | 0.66 mV |
+| 100 mV | 0.95 mV | 1.82 mV | 1.03 mV |
+| 120 mV | 1.37 mV | 2.63 mV | 1.47 mV |
+| 150 mV | 2.15 mV | 4.12 mV | 2.27 mV |
+
+The shift grows as the square of the amplitude. Above about 90 mV of peak
+bounce it exceeds the calibrated offset limit, so the average of a large
+bounce waveform reads high by this amount and must be corrected with the
+table, or read from the peak-to-peak swing.
+
+## Behavioural model
+
+model/proberail.va holds a Verilog-A model of the chain (gain, two poles,
+input offset, trim input, white and flicker input noise, and tanh
+compression with a second-order term) and of the comparator. The model
+bench of the sign-off run fits every parameter from runs of the extracted
+chain at each corner (doc/model.rst):
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain | -5.64 dB | -5.94 dB | -5.46 dB |
+| Poles | 2.79 and 38.9 GHz | 2.30 and 36.6 GHz | 3.34 and 36.8 GHz |
+| Trim step | 0.811 mV | 0.624 mV | 1.028 mV |
+| White noise, flicker corner | 4.23 nV/sqrt(Hz), 22.5 MHz | 4.26 nV/sqrt(Hz), 17.2 MHz | 4.36 nV/sqrt(Hz), 29.5 MHz |
+| Input 1 dB point | 481 mV | 368 mV | 571 mV |
+| Second-order term b | -0.251 | -0.240 | -0.240 |
+| Gain error against the transistors | 0.003 dB | 0.003 dB | 0.003 dB |
+| Second-order product, transistors / model | -42.8 / -42.0 dBc | -40.9 / -40.1 dBc | -44.6 / -43.9 dBc |
+
+The model leaves out the calibration switches, the common-mode response,
+the change of the trim step with code and noise in a transient.
+
+## Calibration logic
+
+cal_ctrl (rtl/cal_ctrl.sv and rtl/cal_ctrl_select.sv) goes through the
+PDK's stock OpenROAD flow at 100 MHz (`make flow`, doc/flow.rst): 439
+cells, 52 of them registers, on a 140.16 x 137.34 um block, routed with no
+violation, with the slack given above. Its self-checking testbench in
+Icarus runs 118 cases around a behavioural chain that takes the gain, step
+and comparator offset of the Verilog-A model, and the reset test samples
+every output 257 times (benches/logic/). `make recal` runs a
+re-calibration request and the override on the extracted chain at the
+three corners and three mismatch samples at tt: done fell for 58 cycles,
+and the code after the request was within one step of the first
+(doc/cal_ctrl.md).
+
+## Curves
+
+The PNGs are written by scripts/datasheet_plots.tcl (`make datasheet-png`)
+from the data files of the whole sign-off run named above and from the
+records of `make model-records`.
+
+| Curve | Source |
+|---|---|
+| ![gain](datasheet/gain_frequency.png) | gain against frequency at code 32, TAP driven alone, three corners, extracted (ac bench) |
+| ![noise](datasheet/input_noise.png) | input-referred noise density, three corners, extracted (noise bench, .noise) |
+| ![compression](datasheet/compression.png) | gain at 100 MHz against input amplitude, three corners, extracted (p1db bench) |
+| ![trim](datasheet/trim_transfer.png) | output offset referred to the input against trim code, three corners, extracted (trim bench) |
+| ![startup](datasheet/startup.png) | supply ramp, bias current, trim code, output and DONE through start-up and calibration at tt, extracted with the logic in Verilator (startup bench) |
+| ![transfer](datasheet/transfer.png) | DC transfer with TAP alone to +-300 mV at tt, extracted and model (model records) |
+| ![dc shift](datasheet/dc_shift.png) | rectified DC shift against tone amplitude at tt, extracted and model (model records) |
+
+## Layout
+
+| Block | Size | Picture |
+|---|---|---|
+| sense_pair | 28.9 x 31.8 um | ![sense_pair](layout/sense_pair.png) |
+| self_bias | 39.5 x 15.4 um | ![self_bias](layout/self_bias.png) |
+| startup | 21.3 x 5.2 um | ![startup](layout/startup.png) |
+| trim_dac | 41.6 x 28.2 um | ![trim_dac](layout/trim_dac.png) |
+| cal_ctrl, routed | 140.16 x 137.34 um | ![cal_ctrl](layout/cal_ctrl.png) |
+
+Each drawn block passes the PDK's KLayout DRC deck and LVS in its own
+configuration (signoff/sense_pair.toml and the like). The input switches,
+output followers, swap crossbar and comparator are not drawn yet, so their
+figures come from their schematics with estimated wire loads.
+
+## Limits of this data
+
+- Noise figures are .noise estimates; ngspice's devices are silent in
+  transient, so the offset bench adds one seeded current at one pad sized
+  from .noise. The comparator's own noise is not included.
+- The pad level at sf, 1.08 V, -20 C reads 90.5 mV, and 4 of 10 mismatch
+  samples fall under 90 mV there (doc/crossings.rst).
+- The bandwidth misses the 2.4 GHz design aim at ss_cold (2.29 GHz).
