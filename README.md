@@ -158,7 +158,9 @@ extracted:
 | logic, Icarus testbench and reset test | | about 1 s | |
 | flow, cal_ctrl through OpenROAD on two threads | | 257 s on the clock | |
 
-Most of a whole sign-off run goes into the 30 offset samples.
+Most of a whole sign-off run goes into the 30 offset samples. The whole
+of CI (`.ci/run`) on a fresh clone with an empty HOME took 22.5 minutes
+on the clock (1351 s), every configuration ending SIGNOFF PASS.
 
 ## Tools
 

@@ -83,8 +83,8 @@ code; when it falls the calibrated code returns. done stays high, and the
 tap stays connected.
 
 range rises when either search ends at code 0 or 63. The chain's offset
-then lies outside the trim span (about +-22 mV referred to the input at
-the cold corners and +-30 mV at the hot ones), and the offset after
+then lies outside the trim span (+-19.6 mV referred to the input at
+ss_cold, +-25.5 mV at tt and +-32.4 mV at ff_hot), and the offset after
 calibration is not bounded.
 
 The cycle-by-cycle sequence is in doc/cal_ctrl.md.
@@ -106,7 +106,7 @@ ended SIGNOFF PASS, and give the worst value over the corners tt (1.2 V,
 | -3 dB bandwidth, worst of codes 0, 32, 63, TAP alone | 2 GHz min | 2.77 GHz | 2.29 GHz | 3.31 GHz | extracted |
 | Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 201 uV | 203 uV | 208 uV | extracted |
 | Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 199 uV | | | schematic, `signoff run signoff/noise_schematic.toml` |
-| Offset after calibration, worst of 10 samples, noise acting | +-1.5 mV | -0.48 to +0.37 mV | -0.37 to +0.41 mV | -0.96 to +0.90 mV | extracted |
+| Offset after calibration, range of 10 samples, noise acting | +-1.5 mV | -0.48 to +0.37 mV | -0.37 to +0.41 mV | -0.96 to +0.90 mV | extracted |
 | Output DC level, each pad, codes 0, 32 and 63 | 90 to 250 mV | 149.0 to 162.4 mV | 114.8 to 124.7 mV | 190.6 to 207.8 mV | extracted |
 | Input 1 dB compression, 100 MHz | 120 mV min | 483 mV | 360 mV | 574 mV | extracted |
 | Lowest output at 120 mV peak, 100 MHz | 40 mV min | 99.6 mV | 66.5 mV | 141.1 mV | extracted |
