@@ -236,3 +236,14 @@ proc two_tone_dbc {folder low high settle window} {
     lassign [record_window [file join $folder two_tone.txt] $settle [expr {$settle + $window}]] times values
     return [second_order_dbc $times $values $low $high]
 }
+
+# SIGNOFF SETTINGS
+# The run folder, corner, header and netlist that signoff hands a command.
+proc signoff_settings {who} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$who: $name is not set"
+        }
+    }
+    return [list $::env(SIGNOFF_DIR) $::env(SIGNOFF_CORNER) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+}

@@ -3,16 +3,8 @@ source [file join $script_dir fit.tcl]
 source [file join $script_dir decks.tcl]
 
 # SETTINGS
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "model records: $name is not set"
-    }
-}
 set root [pwd]
-set work $env(SIGNOFF_DIR)
-set corner $env(SIGNOFF_CORNER)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
+lassign [signoff_settings "model records"] work corner header netlist
 set records [file join $root build records]
 file mkdir $records
 
