@@ -11,6 +11,7 @@ vclk CLK VSS 0
 vcal CAL VSS 0
 vswap SWAP VSS 0
 vcmp CMP_EN VSS 0
+vmux MUX VSS {mux*vdd}
 vd5 D5 VSS {vdd}
 vd4 D4 VSS 0
 vd3 D3 VSS 0
@@ -19,6 +20,6 @@ vd1 D1 VSS 0
 vd0 D0 VSS 0
 
 * CHIP AND PAD LOADS
-xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC proberail
+xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN MUX D5 D4 D3 D2 D1 D0 DEC proberail
 xloadt VDD OUTT VSS pad_load
 xloadr VDD OUTR VSS pad_load

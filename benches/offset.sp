@@ -18,10 +18,14 @@ rtap TAP_S TAP 25
 vref REF_S 0 0
 rref REF_S REF 25
 
+* OUTPUT MODE
+vmux MUX_S 0 {mux*vdd}
+rmux MUX_S MUX 25
+
 * CHIP
-xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC proberail
+xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN MUX D5 D4 D3 D2 D1 D0 DEC proberail
 * Re-calibration request and code override held idle
-xlogic VDD VSS CLK RST_N DEC VSS VSS VSS VSS VSS VSS VSS VSS
+xlogic VDD VSS CLK RST_N DEC VSS MUX VSS VSS VSS VSS VSS VSS VSS
 + D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
 + A5 A4 A3 A2 A1 A0 B5 B4 B3 B2 B1 B0 cal_ctrl_sim
 xloadt VDD OUTT VSS pad_load

@@ -18,6 +18,10 @@ rtap TAP_S TAP 25
 vref REF_S 0 0
 rref REF_S REF 25
 
+* OUTPUT MODE
+vmux MUX_S 0 {mux*vdd}
+rmux MUX_S MUX 25
+
 * OVERRIDE AND REQUEST
 * The override code is 16 when search A ended at 32 or above and 48 otherwise,
 * so it lies across mid-scale and about 16 codes from the calibrated one in
@@ -33,8 +37,8 @@ vrecal RECAL_S 0 pwl(0 0 1.4u 0 1.40005u {vdd} 1.43u {vdd} 1.43005u 0)
 rrecal RECAL_S RECAL 25
 
 * CHIP
-xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC proberail
-xlogic VDD VSS CLK RST_N DEC RECAL OVERRIDE_EN OVERRIDE5 OVERRIDE4 VSS VSS VSS VSS
+xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN MUX D5 D4 D3 D2 D1 D0 DEC proberail
+xlogic VDD VSS CLK RST_N DEC RECAL MUX OVERRIDE_EN OVERRIDE5 OVERRIDE4 VSS VSS VSS VSS
 + D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
 + A5 A4 A3 A2 A1 A0 B5 B4 B3 B2 B1 B0 cal_ctrl_sim
 xloadt VDD OUTT VSS pad_load

@@ -4,6 +4,7 @@ module cal_ctrl (
   input  logic       rst_n,
   input  logic       dec,
   input  logic       recal,          // request for a new calibration
+  input  logic       mux_mode,       // output termination on; a change recalibrates
   input  logic       override_en,
   input  logic [5:0] override_code,  // not synchronized, stable before override_en rises
   output logic [5:0] trim,
@@ -50,22 +51,32 @@ module cal_ctrl (
 
   // REQUEST SYNCHRONIZERS
   logic [2:0] recal_sync;     // two stages, then the previous value for the edge
+  logic [2:0] mode_sync;
   logic [1:0] override_sync;
   logic       recal_request;
+  logic       mode_change;
   logic       override_active;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       recal_sync    <= '0;
+      mode_sync     <= '0;
       override_sync <= '0;
     end else begin
       recal_sync    <= {recal_sync[1:0], recal};
+      mode_sync     <= {mode_sync[1:0], mux_mode};
       override_sync <= {override_sync[0], override_en};
     end
   end
 
   assign recal_request   = recal_sync[1] & ~recal_sync[2];
   assign override_active = override_sync[1];
+
+  // A code found in one output mode is off in the other, so either edge of
+  // mux_mode restarts the calibration from any state but the wait, which
+  // still holds the first trial back. The registers start at zero, so a mode
+  // held high through reset shows one edge, inside the first wait.
+  assign mode_change = mode_sync[1] ^ mode_sync[2];
 
   // SEARCH STATE
   state_t     state;
@@ -139,7 +150,7 @@ module cal_ctrl (
       end
 
       HOLD: begin
-        if (recal_request) begin
+        if (recal_request || mode_change) begin
           trim_high = MID_CODE;
           trim_low  = MID_CODE;
         end else begin
@@ -150,6 +161,11 @@ module cal_ctrl (
 
       default: ;
     endcase
+
+    if (mode_change && state != WAIT) begin
+      trim_high = MID_CODE;
+      trim_low  = MID_CODE;
+    end
   end
 
   // CODE REGISTERS
@@ -185,6 +201,15 @@ module cal_ctrl (
       cmp_en    <= 1'b0;
       done      <= 1'b0;
       range     <= 1'b0;
+    end else if (mode_change && state != WAIT) begin
+      state     <= WAIT;
+      count     <= RECAL_START;
+      phase     <= '0;
+      trial_bit <= 6'b100000;
+      cal       <= 1'b1;
+      swap      <= 1'b0;
+      cmp_en    <= 1'b0;
+      done      <= 1'b0;
     end else begin
       case (state)
         WAIT: begin

@@ -1,6 +1,6 @@
 // Two-vector shell of cal_ctrl for Verilator and ngspice d_cosim.
 module cal_ctrl_cosim (
-  input  logic [10:0] din,  // {override_code, override_en, recal, dec, rst_n, clk}
+  input  logic [11:0] din,  // {override_code, override_en, mux_mode, recal, dec, rst_n, clk}
   output logic [22:0] dout  // {code_b, code_a, range, done, cmp_en, swap, cal, trim}
 );
 
@@ -18,8 +18,9 @@ module cal_ctrl_cosim (
     .rst_n         (din[1]),
     .dec           (din[2]),
     .recal         (din[3]),
-    .override_en   (din[4]),
-    .override_code (din[10:5]),
+    .mux_mode      (din[4]),
+    .override_en   (din[5]),
+    .override_code (din[11:6]),
     .trim          (trim),
     .cal           (cal),
     .swap          (swap),

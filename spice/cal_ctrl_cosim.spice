@@ -1,5 +1,5 @@
 * cal_ctrl through Verilator and d_cosim, with the bridges that tie it to the transistors
-.subckt cal_ctrl_sim VDD VSS CLK RST_N DEC RECAL OVERRIDE_EN
+.subckt cal_ctrl_sim VDD VSS CLK RST_N DEC RECAL MUX_MODE OVERRIDE_EN
 + OVERRIDE5 OVERRIDE4 OVERRIDE3 OVERRIDE2 OVERRIDE1 OVERRIDE0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL SWAP CMP_EN DONE RANGE
 + CODEA5 CODEA4 CODEA3 CODEA2 CODEA1 CODEA0 CODEB5 CODEB4 CODEB3 CODEB2 CODEB1 CODEB0
@@ -8,17 +8,17 @@
 * Fixed thresholds near mid-rail hold at every corner supply. CLK and DEC pass
 * equal 10 ps delays, so the sampling order is the one the transistors give.
 ainputs [%vd(OVERRIDE5 VSS) %vd(OVERRIDE4 VSS) %vd(OVERRIDE3 VSS) %vd(OVERRIDE2 VSS)
-+  %vd(OVERRIDE1 VSS) %vd(OVERRIDE0 VSS) %vd(OVERRIDE_EN VSS) %vd(RECAL VSS)
-+  %vd(DEC VSS) %vd(RST_N VSS) %vd(CLK VSS)]
++  %vd(OVERRIDE1 VSS) %vd(OVERRIDE0 VSS) %vd(OVERRIDE_EN VSS) %vd(MUX_MODE VSS)
++  %vd(RECAL VSS) %vd(DEC VSS) %vd(RST_N VSS) %vd(CLK VSS)]
 + [override5_d override4_d override3_d override2_d override1_d override0_d
-+  override_en_d recal_d dec_d rst_n_d clk_d] cal_ctrl_input
++  override_en_d mux_mode_d recal_d dec_d rst_n_d clk_d] cal_ctrl_input
 .model cal_ctrl_input adc_bridge in_low=0.5 in_high=0.58 rise_delay=10p fall_delay=10p
 
 * VERILATED LOGIC
 * d_cosim takes the first node of each list as the most significant bit.
 * The 100 ps delay stands for the clock-to-output time of the registers.
 acore [override5_d override4_d override3_d override2_d override1_d override0_d
-+  override_en_d recal_d dec_d rst_n_d clk_d]
++  override_en_d mux_mode_d recal_d dec_d rst_n_d clk_d]
 + [codeb5_d codeb4_d codeb3_d codeb2_d codeb1_d codeb0_d
 +  codea5_d codea4_d codea3_d codea2_d codea1_d codea0_d
 +  range_d done_d cmp_en_d swap_d cal_d

@@ -1,5 +1,5 @@
 * proberail top level
-.subckt proberail VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN D5 D4 D3 D2 D1 D0 DEC
+.subckt proberail VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN MUX D5 D4 D3 D2 D1 D0 DEC
 
 * BIAS
 xbias VDD VSS VBP NB self_bias
@@ -9,8 +9,17 @@ xstart VDD VSS VBP NB startup
 xin VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 input_switches
 xpair VDD VSS G1 G2 VBP S1 S2 sense_pair
 xdac VDD VSS VBP D5_B D4_B D3_B D2_B D1_B D0_B DB5 DB4 DB3 DB2 DB1 DB0 SHIFT_B SWAP_B S1 S2 trim_dac
-xbuft VDD VSS S1 OUTT out_buffer
-xbufr VDD VSS S2 OUTR out_buffer
+xbuft VDD VSS S1 OUTT_B TERM out_buffer
+xbufr VDD VSS S2 OUTR_B TERM out_buffer
+
+* OUTPUT PATH ESTIMATES
+* Follower source straps, vias and the wire to each pin, which a
+* capacitance-only extraction drops: 0.5 ohm in the buffer and 1.5 ohm of
+* wire. In pad mode the pad current crosses it and lowers the level at the
+* pin; the termination sits on the buffer side, so in mux mode it carries
+* no current.
+xrpath_t OUTT_B OUTT Rparasitic R=2
+xrpath_r OUTR_B OUTR Rparasitic R=2
 
 * COMPARATOR
 xswap VSS OUTT OUTR SWAP_B SWAPB_B CMPP CMPN swap_switches
@@ -52,6 +61,10 @@ xiclk CLK_B CLK VDD VSS sg13g2_inv_1
 xgclk CMP_CLK CMP_EN CLK_B VDD VSS sg13g2_nand2_1
 xbdec DEC DEC_B VDD VSS sg13g2_buf_1
 
+* MUX MODE
+* One buffer drives the termination switches of both outputs.
+xbterm TERM MUX VDD VSS sg13g2_buf_2
+
 * WIRE ESTIMATES
 * Wires between blocks, which no drawn block holds
 xcwire_cal CAL_B1 VSS cparasitic C=15f
@@ -60,6 +73,7 @@ xcwire_clk CMP_CLK VSS cparasitic C=10f
 xcwire_cmpp CMPP VSS cparasitic C=10f
 xcwire_cmpn CMPN VSS cparasitic C=10f
 xcwire_vbp VBP VSS cparasitic C=50f
+xcwire_term TERM VSS cparasitic C=15f
 xcwire_s1 S1 VSS cparasitic C=10f
 xcwire_s2 S2 VSS cparasitic C=10f
 

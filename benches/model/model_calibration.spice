@@ -34,6 +34,6 @@ ncmp CMPP CMPN DEC VDD VSS comparator_fit
 
 * CALIBRATION LOGIC
 * Re-calibration request and code override held idle
-xlogic VDD VSS CLK RST_N DEC VSS VSS VSS VSS VSS VSS VSS VSS
+xlogic VDD VSS CLK RST_N DEC VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
 + A5 A4 A3 A2 A1 A0 B5 B4 B3 B2 B1 B0 cal_ctrl_sim

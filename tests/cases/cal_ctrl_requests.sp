@@ -12,7 +12,7 @@ vrst RST_N 0 pwl(0 0 50n 0 50.05n 1.2)
 vrecal RECAL 0 pwl(0 0 1.8u 0 1.80005u 1.2 1.85u 1.2 1.85005u 0)
 voverride OVERRIDE_EN 0 pwl(0 0 1.4u 0 1.40005u 1.2 1.6u 1.2 1.60005u 0)
 vhigh HIGH 0 1.2
-xlogic VDD 0 CLK RST_N DEC RECAL OVERRIDE_EN HIGH 0 HIGH 0 0 HIGH
+xlogic VDD 0 CLK RST_N DEC RECAL 0 OVERRIDE_EN HIGH 0 HIGH 0 0 HIGH
 + D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
 + A5 A4 A3 A2 A1 A0 B5 B4 B3 B2 B1 B0 cal_ctrl_sim
 

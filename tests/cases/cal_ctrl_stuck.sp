@@ -9,7 +9,7 @@ vclk CLK 0 pulse(0 1.2 5n 50p 50p 4.95n 10n)
 vrst RST_N 0 pwl(0 0 50n 0 50.05n 1.2)
 vdec DEC 0 1.2
 * Re-calibration request and code override held idle
-xlogic VDD 0 CLK RST_N DEC 0 0 0 0 0 0 0 0
+xlogic VDD 0 CLK RST_N DEC 0 0 0 0 0 0 0 0 0
 + D5 D4 D3 D2 D1 D0 CAL SWAP CMP_EN DONE RANGE
 + A5 A4 A3 A2 A1 A0 B5 B4 B3 B2 B1 B0 cal_ctrl_sim
 
