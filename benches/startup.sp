@@ -32,8 +32,9 @@ xloadt VDD OUTT VSS pad_load
 xloadr VDD OUTR VSS pad_load
 
 .control
-save v(vdd) v(outt) v(outr) v(done) i(vsup) v(xdut.xbias.sr) v(xdut.vbp)
+save v(vdd) v(outt) v(outr) v(done) v(range) i(vsup) v(xdut.xbias.sr) v(xdut.vbp)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 tran 100p 2.35u
 
 * TIMES FROM VDD AT 90%
@@ -63,9 +64,20 @@ let step_gain_db = 20*log10((diff_after - diff_before)/0.04)
 meas tran idd avg i(vsup) from=2.15u to=2.2u
 let idd_ma = -idd*1e3
 
+* SEARCH RESULTS
+* A dead or inverted comparator drives both searches to the rails, whose
+* rounded mean is again code 32, so the two codes and RANGE are judged too.
 let code = 32*(v(d5) gt vdd_half) + 16*(v(d4) gt vdd_half) + 8*(v(d3) gt vdd_half) + 4*(v(d2) gt vdd_half) + 2*(v(d1) gt vdd_half) + (v(d0) gt vdd_half)
+let a_vec = 32*(v(a5) gt vdd_half) + 16*(v(a4) gt vdd_half) + 8*(v(a3) gt vdd_half) + 4*(v(a2) gt vdd_half) + 2*(v(a1) gt vdd_half) + (v(a0) gt vdd_half)
+let b_vec = 32*(v(b5) gt vdd_half) + 16*(v(b4) gt vdd_half) + 8*(v(b3) gt vdd_half) + 4*(v(b2) gt vdd_half) + 2*(v(b1) gt vdd_half) + (v(b0) gt vdd_half)
 meas tran final_code find code at=2.2u
+meas tran code_a find a_vec at=2.2u
+meas tran code_b find b_vec at=2.2u
+meas tran range_level find v(range) at=2.2u
+let range = range_level gt vdd_half
+let code_difference = code_a - code_b
 print bias_up_us bias_settled_us cal_done_us step_gain_db idd_ma final_code
+print code_a code_b code_difference range
 
 * WAVEFORM FOR THE DATASHEET
 let bias_ua = ir/3.2e3*1e6

@@ -8,6 +8,7 @@ module cal_ctrl_reset_tb;
   logic       rst_n;
   logic       dec;
   logic       recal;
+  logic       mux_mode;
   logic       override_en;
   logic [5:0] override_code;
   logic [5:0] trim;
@@ -40,6 +41,7 @@ module cal_ctrl_reset_tb;
   task automatic scramble_inputs();
     dec = any_level();
     recal = any_level();
+    mux_mode = any_level();
     override_en = any_level();
     for (int i = 0; i < 6; i++)
       override_code[i] = any_level();
@@ -64,6 +66,7 @@ module cal_ctrl_reset_tb;
     rst_n = 1'bx;
     dec = 1'bx;
     recal = 1'bx;
+    mux_mode = 1'bx;
     override_en = 1'bx;
     override_code = 'x;
     #20;
@@ -99,6 +102,7 @@ module cal_ctrl_reset_tb;
 
     // IDLE INPUTS, DEC DRAWN AT RANDOM, THROUGH CALIBRATION AND HOLD
     recal = 1'b0;
+    mux_mode = 1'b0;
     override_en = 1'b0;
     override_code = 6'd0;
     repeat (200) begin

@@ -13,6 +13,7 @@ module cal_ctrl_tb;
   logic       rst_n = 1'b0;
   logic       dec = 1'bx;
   logic       recal = 1'b0;
+  logic       mux_mode = 1'b0;
   logic       override_en = 1'b0;
   logic [5:0] override_code = '0;
   logic [5:0] trim;
@@ -256,15 +257,21 @@ module cal_ctrl_tb;
   // A request reaches the sequencer on the third rising edge, which drops
   // DONE and starts the four-cycle wait. The request is dropped after four
   // cycles unless request_held is set, and a second pulse can be placed at a
-  // cycle of the new schedule.
+  // cycle of the new schedule. With by_mode set, a change of mux_mode is the
+  // request, and it is held.
   bit request_held = 1'b0;
+  bit by_mode = 1'b0;
 
   task automatic recalibrate(input int request_at);
     logic [5:0] trim_before;
     trim_before = override_expected ? override_code : want_code;
     predict();
     @(negedge clk);
-    #1 recal = 1'b1;
+    #1;
+    if (by_mode)
+      mux_mode = ~mux_mode;
+    else
+      recal = 1'b1;
     for (int n = 1; n <= 2; n++) begin
       next_cycle();
       check_held(trim_before, old_a, old_b, old_range, n - 7);
@@ -276,6 +283,31 @@ module cal_ctrl_tb;
         recal = 1'b0;
       if (j == request_at)
         recal = 1'b1;
+    end
+  endtask
+
+  // A change of mux_mode at cycle change_at of a re-calibration restarts it:
+  // the old schedule runs two more edges, and the third starts the wait
+  // again. The codes of the aborted run were never written, so the
+  // prediction stands.
+  task automatic mode_change_in_schedule(input int change_at);
+    predict();
+    @(negedge clk);
+    #1 recal = 1'b1;
+    repeat (2) next_cycle();
+    for (int j = -4; j <= change_at + 2; j++) begin
+      next_cycle();
+      check_schedule(j);
+      if (j == -2)
+        recal = 1'b0;
+      if (j == change_at)
+        mux_mode = ~mux_mode;
+    end
+    if (change_at + 2 >= 24)
+      old_a = want_a;
+    for (int j = -4; j <= 74; j++) begin
+      next_cycle();
+      check_schedule(j);
     end
   endtask
 
@@ -457,6 +489,41 @@ module cal_ctrl_tb;
     recalibrate(-1000);
     override_expected = 1'b0;
     set_override(1'b0, 6'd50, 12);
+    end_case();
+
+    // A change of output mode is a request, at either edge.
+    begin_case("mode_change");
+    set_thresholds(27.4, 33.9);
+    power_up(-1000);
+    vin_offset = vin_offset + 2.0e-3;
+    by_mode = 1'b1;
+    recalibrate(-1000);
+    vin_offset = vin_offset - 4.0e-3;
+    recalibrate(-1000);
+    by_mode = 1'b0;
+    end_case();
+
+    // A change during search A or search B starts the calibration over.
+    begin_case("mode_change_in_search_a");
+    set_thresholds(36.2, 41.7);
+    power_up(-1000);
+    vin_offset = vin_offset + 1.0e-3;
+    mode_change_in_schedule(10);
+    end_case();
+
+    begin_case("mode_change_in_search_b");
+    set_thresholds(22.8, 18.5);
+    power_up(-1000);
+    vin_offset = vin_offset - 1.0e-3;
+    mode_change_in_schedule(40);
+    end_case();
+
+    // A mode held high through reset shows one edge inside the first wait,
+    // which leaves the power-up schedule as it is.
+    begin_case("mode_high_at_reset");
+    set_thresholds(31.3, 26.6);
+    mux_mode = 1'b1;
+    power_up(-1000);
     end_case();
 
     $display("cases = %0d", cases);
