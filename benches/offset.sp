@@ -89,7 +89,8 @@ meas tran code_a find a_vec at=1.35u
 meas tran code_b find b_vec at=1.35u
 meas tran range_level find v(range) at=1.35u
 let range = range_level gt half
-print offset_mv raw_offset_mv code_a code_b code range gain_db done_us
+let code_difference = code_a - code_b
+print offset_mv raw_offset_mv code_a code_b code_difference code range gain_db done_us
 let noise_ua = noise_amps*1e6
 print noise2.noise_out_uv ac1.z_out_ohm noise_ua
 .endc
