@@ -34,7 +34,8 @@ applies the rounded mean of the two codes.
 The analog block (spice/proberail.spice) and its calibration logic
 (rtl/cal_ctrl.sv) are delivered together. The table gives the pins of the
 pair as the chip sees them; D[5:0], CAL, SWAP, CMP_EN and DEC join the two
-inside the IP through kit buffer cells.
+inside the IP through kit buffer cells, and mux_mode drives both cal_ctrl
+and the analog block's MUX pin.
 
 | Pin | Dir | Level | Timing and use |
 |---|---|---|---|
@@ -45,6 +46,7 @@ inside the IP through kit buffer cells.
 | clk | in | 1.2 V CMOS | 100 MHz, 50% duty. The comparator evaluates while clk is low. |
 | rst_n | in | active low | Held low until VDD is valid, then released; asserts asynchronously. |
 | recal | in | rising edge | Re-calibration request, through two synchronizer stages; held high for two cycles at least. |
+| mux_mode | in | high: mux mode | Output mode, through two synchronizer stages. Low with the 50 ohm probe on the pads, high when only the chip's analog mux reads them. Either edge starts a new calibration. |
 | override_en | in | active high | Code override, through two synchronizer stages. |
 | override_code[5:0] | in | binary | Code applied while the override is on; stable before override_en rises. |
 | done | out | active high | A calibrated (or overriding) code is applied and TAP is connected. |
@@ -59,6 +61,32 @@ calibration runs, the DAC takes override_code; when it falls the
 calibrated code returns. The sequence, cycle by cycle, is in
 doc/cal_ctrl.md, and the datasheet (doc/datasheet.md) gives the
 re-calibration rule.
+
+## Output modes
+
+The output followers have no bias of their own: the load on each output
+sets their current. In pad mode a 50 ohm probe on each pad is that load. In
+mux mode the pads are left open, the chip's analog mux reads the outputs,
+and MUX switches in an on-chip termination on each output (rppd in series
+with an NMOS switch, about 50 ohm in all at tt), so level, gain,
+bandwidth, supply current and the comparator's input conditions stay those
+of pad mode.
+
+| Mode | mux_mode | Load on each output | Level at tt, code 32 |
+|---|---|---|---|
+| pad | low | pad, ESD and 50 ohm probe | 152 mV |
+| mux | high | pad, ESD, 30 fF of mux, termination | 156 mV |
+
+The integrator must keep mux_mode low whenever a probe is on the pads and
+high whenever it is not. In mux mode with a probe attached each output sees
+about 25 ohm, and in pad mode with the pads open the followers run at
+leakage and the outputs rise to about 0.5 V. A code found in one mode is
+off in the other, so either edge of mux_mode starts a new calibration, and
+the probe must be in its final state when mux_mode changes. A 2 ohm
+estimate of the output path (follower source straps, vias and the wire to
+the pin) sits between each buffer and its pin in spice/proberail.spice. In
+pad mode the probe current crosses it, and in mux mode the termination sits
+on the buffer side of it.
 
 ## Layout of the repository
 

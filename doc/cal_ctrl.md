@@ -14,6 +14,7 @@ from a register, and the logic comes out of reset with code 32 and CAL high.
 | rst_n | in | 1 | active low | Asserts asynchronously and is released through two synchronizer stages. It must be held low until VDD is valid (the benches release it 50 ns after VDD reaches 90%). |
 | dec | in | 1 | high: trial above the null in search A | Comparator decision, sampled on the rising edge. It must be valid from the falling edge plus the decision time (3.6 ns at ss_cold) and held through the high phase. |
 | recal | in | 1 | rising edge | Request for a new calibration. It passes two synchronizer stages and must stay high for at least two clock cycles. |
+| mux_mode | in | 1 | high: mux mode | Output mode of the analog block, which takes the same signal on its MUX pin. It passes two synchronizer stages, and either edge starts a new calibration. |
 | override_en | in | 1 | active high | Code override. It passes two synchronizer stages. |
 | override_code | in | 6 | binary | Code applied while the override is on. It is not synchronized and must be stable before override_en rises. |
 | trim | out | 6 | binary | Trim code to the DAC (D[5:0]). 32 in reset. |
@@ -68,6 +69,18 @@ A request while a calibration runs is ignored, and that calibration ends with a 
 code. A request held high starts one calibration only, and its fall does nothing.
 The output is not valid while done is low, since cal disconnects the tap.
 
+## Change of output mode
+
+The termination that mux mode switches in is sized to the probe, but a code found in
+one mode is still off in the other by the mismatch of the two loads. Either edge of
+mux_mode therefore acts as a request, on the same third rising edge. Unlike a recal
+request, a change while a calibration runs starts it over from the four-cycle wait,
+because the searches so far were made with the old load: done stays low, trim
+returns to 32, and code_a and code_b keep their last written values until the new
+searches end. A change inside the wait after reset is absorbed by that wait. The
+synchronizer starts at zero, so a mux_mode held high through reset shows one edge
+there and leaves the power-up sequence as it is.
+
 ## Code override
 
 While override_en is high and no calibration runs, trim follows override_code. This
@@ -102,6 +115,7 @@ cycle of each case against the sequence above:
 - one flipped decision in every trial, and 100 seeds of random chain and comparator offsets with flips
 - requests during the power-up calibration, a re-calibration after the offset moved, a second request during it, and a request held high
 - the override in operation, and held through a calibration and a re-calibration
+- a change of mux_mode in operation at both edges, a change in search A and in search B, and mux_mode held high through reset
 
 It prints each failed check and the total as `failures`. The reset test drives every
 input unknown or toggling among 0, 1, X and Z, then asserts rst_n, and counts every

@@ -41,6 +41,7 @@ comparator's own offset cancels.
 | clk | in | CMOS, VDD | 100 MHz, 50% duty. The comparator evaluates while clk is low. |
 | rst_n | in | active low | Held low until VDD is valid, then released. Asserts asynchronously and is released through two synchronizer stages. |
 | recal | in | rising edge | Re-calibration request, through two synchronizer stages. Held high for two cycles at least. |
+| mux_mode | in | high: mux mode | Output mode, through two synchronizer stages. Low with the 50 ohm probe on the pads, high with the pads open. Either edge starts a new calibration. |
 | override_en | in | active high | Code override, through two synchronizer stages. |
 | override_code[5:0] | in | binary | Code applied while the override is on. Must be stable before override_en rises. |
 | done | out | active high | A calibrated or overriding code is applied and TAP is connected. |
@@ -48,7 +49,8 @@ comparator's own offset cancels.
 | code_a[5:0], code_b[5:0] | out | binary | Results of the straight and swapped searches, for readout. |
 
 D[5:0], CAL, SWAP, CMP_EN and DEC join the analog block and cal_ctrl inside
-the IP through kit buffer cells.
+the IP through kit buffer cells, and mux_mode drives both cal_ctrl and the
+analog block's MUX pin.
 
 ## Operating conditions
 
@@ -58,8 +60,36 @@ the IP through kit buffer cells.
 | Temperature | -20 to 100 C |
 | Clock | 100 MHz, 50% duty |
 | TAP and REF source | 25 ohm, edges of 50 ps or slower |
-| Output load | pad model and 50 ohm to ground on each of OUTT and OUTR |
+| Output load, pad mode | pad model and 50 ohm to ground on each of OUTT and OUTR |
+| Output load, mux mode | pad model and the analog mux's 30 fF, no DC load |
 | Input range | TAP within +-120 mV of REF for 1 dB compression or less |
+
+## Output modes
+
+The NMOS output followers are biased by their load. In pad mode (mux_mode
+low) the 50 ohm probe on each pad sets about 3 mA in each follower. In mux
+mode (mux_mode high) the pads are open and each output switches in an
+on-chip termination, an rppd resistor in series with an NMOS switch to VSS,
+about 50 ohm in all at tt. The termination is sized to the probe, so the
+level, gain, bandwidth and supply current of the two modes agree, and the
+comparator sees the same input level and source resistance during
+calibration. Its resistance follows the rppd corner (about +-10%), so the
+mux-mode level moves a little more than the pad-mode level across corners.
+
+| Mode | mux_mode | Probe | Termination | Level at tt, code 32 |
+|---|---|---|---|---|
+| pad | low | 50 ohm on each pad | off | 152 mV |
+| mux | high | none, pads open | on | 156 mV |
+
+The integrator must set mux_mode to match the pads:
+- With a probe attached, mux_mode must be low. In mux mode the probe and
+  the termination together load each output with about 25 ohm.
+- With the pads open, mux_mode must be high. In pad mode the followers then
+  run at leakage and the outputs rise to about 0.5 V.
+- A code found in one mode is off in the other, so either edge of mux_mode
+  starts a new calibration, with the same timing as a recal request. The
+  probe must be in its final state when mux_mode changes, or a recal must
+  follow once it is.
 
 ## Operation
 
@@ -75,7 +105,9 @@ majority of three comparisons after one settling cycle.
 A rising edge of recal while done is high starts a new calibration. done
 falls on the third rising edge after the request, the tap is disconnected,
 and done rises again 58 cycles (0.58 us) later with the new code. A request
-while a calibration runs is ignored.
+while a calibration runs is ignored. A change of mux_mode acts like a
+request, except that a change while a calibration runs starts it over,
+and one inside the 64-cycle wait after reset is absorbed by that wait.
 
 While override_en is high and no calibration runs, the DAC takes
 override_code, for a test engineer who sweeps the trim or sets a known
