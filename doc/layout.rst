@@ -10,6 +10,19 @@ KLayout deck, LVS, a capacitance-only extraction and one row on the block
 alone. The leaf-cell list that the chain configurations include names the
 four layouts, so every chain row simulates their extracted netlists.
 
+The sense pair is the only block whose wells sit on signal nodes (the
+follower wells on S1 and S2), so it carries a substrate ring. The ring is
+p+ with contacts and metal1, 0.3 um outside every n-well, and joins the VSS
+bar through via stacks at both sides. A second p+ strip runs between the
+follower row and the current sources, midway between the G1 and G2 lines
+so that both gates see the same extra load, and the gate stubs cross it on
+metal1 where its contacts stop. With the ring the follower row is tapped on
+every side. The ring added 0.5 fF to G1, 0.7 fF to G2 and 0.2 fF to each
+of S1 and S2 in the merged extraction, and the ac bench at ss_cold (the four
+drawn blocks extracted, the rest schematic) read 2.278 GHz at code 32 against 2.279 GHz without it,
+with the gain unchanged at every code. The substrate coupling of the chain
+is in doc/substrate.rst.
+
 The pictures in ``doc/layout/`` are written by ``scripts/layout_png.tcl``
 from the built GDS (``make layout-png``).
 
@@ -21,11 +34,12 @@ from the built GDS (``make layout-png``).
      - Matching
      - Row on the block alone
    * - sense_pair
-     - 28.9 x 31.8
+     - 30.2 x 32.4
      - M1/M2 as D A B B A D, each half of five 4 um fingers in its own
        n-well tied to its source, wells 1.8 um apart. M3/M4 as B A B A B
        under A B A B A in one well on VDD, dummies at both ends of each row.
-       S1 and S2 bars and straps of equal length.
+       S1 and S2 bars and straps of equal length. A p+ substrate ring on
+       VSS round the block, with a strip across it between the two rows.
      - follower_gain, G1 to S1 and G2 to S2 at 100 MHz into 60 fF
    * - self_bias
      - 39.5 x 15.4
@@ -84,7 +98,9 @@ with its own extraction there.
 
 What we compared, for the sense pair and the DAC, against signoff's own
 unmerged extraction: the wiring capacitance on every net is the same
-(137.05 fF and 315.03 fF in all), and so is the junction area on every
+(137.05 fF and 315.03 fF in all, before the sense pair had its substrate
+ring, and 135.02 fF in both extractions of the ringed sense pair, of which
+only the total was compared again), and so is the junction area on every
 named net; the ac bench at ss_cold reads the same gain and bandwidth to the
 last digit printed (-5.997 dB and 2.289 GHz at code 32); one offset sample
 at tt without mismatch reads the same code and offset (31 and -0.404 mV).

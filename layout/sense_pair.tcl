@@ -183,6 +183,42 @@ foreach x {-13.23 13.23} {
     }
 }
 
+# SUBSTRATE RING
+# p+ ring round the block 0.3 um outside every n-well, and a strip across it between the
+# follower row and the current sources, so the follower wells are ringed on every side.
+proc substrate_tie {x0 y0 x1 y1} {
+    rect psd $x0 $y0 $x1 $y1
+    rect psc [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
+    rect metal1 $x0 $y0 $x1 $y1
+}
+substrate_tie -15.07 -3.96 15.07 -3.66
+substrate_tie -15.07 28.01 15.07 28.31
+substrate_tie -15.07 -3.96 -14.77 28.31
+substrate_tie 14.77 -3.96 15.07 28.31
+
+# The gate stubs cross the strip on metal1, so its metal1 and contacts stop 0.22 um
+# short of each stub and the p+ underneath carries the strip through.
+rect psd -14.77 3.1 14.77 3.4
+set stubs {-7.905 -2.635 2.635 7.905}
+# The end contacts keep 0.3 um from the ring's own column (Cnt.b).
+set left -14.77
+foreach x [concat $stubs 14.77] {
+    set right [expr {$x eq 14.77 ? $x : $x - 0.37}]
+    set first [expr {$left == -14.77 ? $left + 0.3 : $left + 0.07}]
+    set last [expr {$x eq 14.77 ? $right - 0.3 : $right - 0.07}]
+    rect psc $first 3.17 $last 3.33
+    rect metal1 $left 3.1 $right 3.4
+    set left [expr {$x + 0.37}]
+}
+
+# ring to the VSS bar at both sides
+rect metal4 -15.07 -2.0 15.07 -0.3
+foreach x {-14.92 14.92} {
+    foreach kind {via1 via2 via3} {
+        via $kind [expr {$x - 0.1}] -1.9 [expr {$x + 0.1}] -0.4
+    }
+}
+
 # PORTS
 pin VDD metal4 0 27.65
 pin VSS metal4 0 -1.93
