@@ -59,11 +59,11 @@ the driven substrate alone. It prints three figures for each point:
    * - Figure
      - Definition
    * - ``input_pct``
-     - 100 |v(outt) - v(outr)| / (chain gain x |v(substrate)|), the differential output referred to the input per volt of the local substrate
+     - ``100 |v(outt) - v(outr)| / (gain |v(substrate)|)``, the differential output referred to the input per volt of the local substrate, with the chain gain at the same code and frequency
    * - ``common_mode_pct``
-     - 100 |(v(outt) + v(outr))/2| / |v(substrate)|
+     - ``100 |v(outt) + v(outr)| / (2 |v(substrate)|)``, the common mode at the pads per volt of the local substrate
    * - ``share_pct``
-     - 100 |v(substrate)| / |v(sub_far)|, the part of the driven swing that reaches the local node
+     - ``100 |v(substrate)| / |v(sub_far)|``, the part of the driven swing that reaches the local node
 
 Both coupling figures are taken per volt of the local node, so they do not
 depend on the estimate below. Only ``share_pct`` does.
