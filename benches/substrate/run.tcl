@@ -8,8 +8,8 @@ set codes 3
 set frequencies 2
 
 # IP WITH ITS BODIES ON THE LOCAL SUBSTRATE
-# The leaf cells, the top level and the kit cells that it uses are rewritten;
-# the bench around them, the pad loads included, is not.
+# The leaf cells, the top level and the kit cells that it uses are rewritten.
+# The bench around them, the pad loads included, is not.
 set leaves [inline_file $root $netlist]
 set text "$leaves\n[inline_file $root [file join $root benches chain_static.spice]]"
 set kit [lsearch -all -inline -glob [undefinedModels $text] sg13g2_*]
@@ -53,7 +53,7 @@ foreach entry $carried {
 close $handle
 
 # FIGURES
-# Every "name = value" line on stdout is read as a figure; the table goes to a file.
+# Every "name = value" line on stdout is read as a figure, so the table goes to a file.
 set figures [substrateFigures [file join $folder run.log] [expr {$codes * $frequencies}]]
 set handle [open [file join $folder figures.txt] w]
 puts $handle "code frequency_hz input_pct common_mode_pct share_pct"
