@@ -85,6 +85,17 @@ proc summarise {samples} {
             lappend column($name) [dict get $figures $name]
         }
     }
+    # The two searches differ by the comparator's offset over the step. The
+    # bound on A - B for the offset rows is the mean and four sigma of that
+    # spread, widened by two codes because noise moves each search by about
+    # one code.
+    set differences {}
+    foreach a $column(code_a) b $column(code_b) {
+        lappend differences [expr {$a - $b}]
+    }
+    set difference_mean [mean $differences]
+    set difference_sigma [sigma $differences]
+
     set ranges 0
     foreach flag $column(range) {
         if {$flag > 0.5} {
@@ -100,6 +111,12 @@ proc summarise {samples} {
         code_b_min [minimum $column(code_b)] \
         code_b_max [maximum $column(code_b)] \
         range_flags $ranges \
+        difference_mean $difference_mean \
+        difference_sigma $difference_sigma \
+        difference_min [minimum $differences] \
+        difference_max [maximum $differences] \
+        difference_low [expr {int(floor($difference_mean - 4*$difference_sigma - 2))}] \
+        difference_high [expr {int(ceil($difference_mean + 4*$difference_sigma + 2))}] \
         mean_mv [mean $column(offset_mv)] \
         sigma_mv [sigma $column(offset_mv)] \
         worst_mv [worst $column(offset_mv)]]
@@ -126,15 +143,17 @@ proc summariseRun {folder} {
 
 proc table {summary} {
     set lines {}
-    lappend lines "| Corner | Samples | Raw sigma (mV) | Raw worst (mV) | code_a | code_b | RANGE | Mean (mV) | Sigma (mV) | Worst (mV) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| Corner | Samples | Raw sigma (mV) | Raw worst (mV) | code_a | code_b | RANGE | Mean (mV) | Sigma (mV) | Worst (mV) | A - B | A - B mean | A - B sigma | A - B bound |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {corner figures} $summary {
         dict with figures {
-            lappend lines [format "| %s | %d | %.2f | %+.2f | %d to %d | %d to %d | %d | %+.2f | %.2f | %+.2f |" \
+            lappend lines [format "| %s | %d | %.2f | %+.2f | %d to %d | %d to %d | %d | %+.2f | %.2f | %+.2f | %d to %d | %+.2f | %.2f | %d to %d |" \
                 $corner $samples $raw_sigma_mv $raw_worst_mv \
                 [expr {int($code_a_min)}] [expr {int($code_a_max)}] \
                 [expr {int($code_b_min)}] [expr {int($code_b_max)}] \
-                $range_flags $mean_mv $sigma_mv $worst_mv]
+                $range_flags $mean_mv $sigma_mv $worst_mv \
+                [expr {int($difference_min)}] [expr {int($difference_max)}] \
+                $difference_mean $difference_sigma $difference_low $difference_high]
         }
     }
     return [join $lines \n]
