@@ -247,3 +247,65 @@ proc signoff_settings {who} {
     }
     return [list $::env(SIGNOFF_DIR) $::env(SIGNOFF_CORNER) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
 }
+
+# TOP-LEVEL ESTIMATES
+# Instance lines of the kit's wire and n-well estimates (cparasitic,
+# Rparasitic, ddnwpsub) in the subcircuit proberail of the top level whose
+# nodes are all among nets, so that a block run carries the loads that the
+# top level puts on its nets.
+proc top_level_estimates {path nets} {
+    if {![file exists $path]} {
+        error "top_level_estimates: $path does not exist"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt" && [string tolower [lindex $fields 1]] eq "proberail"} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match -nocase x* $keyword]} {
+            continue
+        }
+        set model_index -1
+        foreach model {cparasitic rparasitic ddnwpsub} {
+            set index [lsearch -exact [string tolower $fields] $model]
+            if {$index > 0} {
+                set model_index $index
+            }
+        }
+        if {$model_index < 0} {
+            continue
+        }
+        set nodes [lrange $fields 1 [expr {$model_index - 1}]]
+        if {[llength $nodes] != 2} {
+            error "top_level_estimates: [lindex $fields 0] in $path has [llength $nodes] nodes"
+        }
+        set held 1
+        foreach node $nodes {
+            if {[lsearch -exact -nocase $nets $node] < 0} {
+                set held 0
+            }
+        }
+        if {$held} {
+            lappend lines [join $fields " "]
+        }
+    }
+    if {!$found} {
+        error "top_level_estimates: $path has no subcircuit proberail"
+    }
+    return $lines
+}

@@ -129,51 +129,73 @@ proc least_squares {points} {
 }
 
 # POLES
-# Fits |H(f)| = gain/sqrt((1 + (f/fp1)^2)(1 + (f/fp2)^2)) to a magnitude
-# response through three of its points: the lowest frequency gives the
-# gain, and the frequencies where the response has fallen by 3 dB and by
-# 20 dB give the poles. gain^2/|H|^2 - 1 is a*f^2 + b*f^4, linear in a and
-# b, whose roots in 1/f^2 are the poles. A real chain droops before its
-# poles, and a least-squares fit then trades that droop against the
-# bandwidth, so the -3 dB point is held exactly instead. Returns
-# {gain fp1 fp2} with fp1 <= fp2.
-proc fit_two_poles {frequencies magnitudes} {
-    require_numbers fit_two_poles $frequencies 5
-    require_numbers fit_two_poles $magnitudes 5
+# Fits |H(f)| = gain/sqrt(1 + (f/fp)^2) through the lowest frequency, which
+# gives the gain, and the -3 dB point, which gives the pole. For a stage
+# whose further roll-off lies well above the band. Returns {gain fp}.
+proc fit_one_pole {frequencies magnitudes} {
+    set pairs [response_pairs fit_one_pole $frequencies $magnitudes]
+    set gain [lindex $pairs 0 1]
+    set corner [falling_crossing $pairs [expr {$gain*10**(-3/20.0)}]]
+    set fp [expr {$corner/sqrt(10**0.3 - 1)}]
+    return [list $gain $fp]
+}
+
+# -3 dB bandwidth of a response against its magnitude at reference: the
+# last frequency where it falls through that level, as the ac bench reads it.
+proc bandwidth {frequencies magnitudes reference} {
+    set pairs [response_pairs bandwidth $frequencies $magnitudes]
+    set level [expr {[interpolate_log $pairs $reference]*10**(-3/20.0)}]
+    set found {}
+    lassign [lindex $pairs 0] previous_frequency previous_magnitude
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair frequency magnitude
+        if {$magnitude < $level && $previous_magnitude >= $level} {
+            set share [expr {log($previous_magnitude/$level)/log($previous_magnitude/$magnitude)}]
+            set found [expr {$previous_frequency*($frequency/$previous_frequency)**$share}]
+        }
+        set previous_frequency $frequency
+        set previous_magnitude $magnitude
+    }
+    if {$found eq ""} {
+        error "bandwidth: the response never falls 3 dB under its value at $reference Hz"
+    }
+    return $found
+}
+
+# Checks a response and returns its {frequency magnitude} pairs sorted by
+# frequency.
+proc response_pairs {who frequencies magnitudes} {
+    require_numbers $who $frequencies 3
+    require_numbers $who $magnitudes 3
     if {[llength $frequencies] != [llength $magnitudes]} {
-        error "fit_two_poles: [llength $frequencies] frequencies and [llength $magnitudes] magnitudes"
+        error "$who: [llength $frequencies] frequencies and [llength $magnitudes] magnitudes"
     }
     set pairs {}
     foreach frequency $frequencies magnitude $magnitudes {
         if {$frequency <= 0 || $magnitude <= 0} {
-            error "fit_two_poles: point $frequency Hz, $magnitude is not positive"
+            error "$who: point $frequency Hz, $magnitude is not positive"
         }
         lappend pairs [list $frequency $magnitude]
     }
-    set pairs [lsort -real -index 0 $pairs]
-    set gain [lindex $pairs 0 1]
+    return [lsort -real -index 0 $pairs]
+}
 
-    # Frequencies are scaled to GHz to keep the numbers near one.
-    set rows {}
-    set targets {}
-    foreach drop_db {3 20} {
-        set x [expr {([falling_crossing $pairs [expr {$gain*10**(-$drop_db/20.0)}]]/1e9)**2}]
-        lappend rows [list $x [expr {$x*$x}]]
-        lappend targets [expr {10**($drop_db/10.0) - 1}]
+# Magnitude at a frequency inside a response, interpolated on log scales.
+proc interpolate_log {pairs frequency} {
+    lassign [lindex $pairs 0] previous_frequency previous_magnitude
+    if {$frequency == $previous_frequency} {
+        return $previous_magnitude
     }
-    lassign [solve_linear $rows $targets] sum product
-    if {$sum <= 0 || $product <= 0} {
-        error "fit_two_poles: no two real poles fit (a = $sum, b = $product)"
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair next_frequency next_magnitude
+        if {$frequency >= $previous_frequency && $frequency <= $next_frequency} {
+            set share [expr {log($frequency/$previous_frequency)/log($next_frequency/$previous_frequency)}]
+            return [expr {$previous_magnitude*($next_magnitude/$previous_magnitude)**$share}]
+        }
+        set previous_frequency $next_frequency
+        set previous_magnitude $next_magnitude
     }
-    set discriminant [expr {$sum*$sum - 4*$product}]
-    if {$discriminant < 0} {
-        error "fit_two_poles: the response peaks, so the poles are complex"
-    }
-    set root_low [expr {($sum - sqrt($discriminant))/2}]
-    set root_high [expr {($sum + sqrt($discriminant))/2}]
-    set fp1 [expr {1e9/sqrt($root_high)}]
-    set fp2 [expr {1e9/sqrt($root_low)}]
-    return [list $gain $fp1 $fp2]
+    error "interpolate_log: $frequency Hz lies outside the response"
 }
 
 # First frequency where a response, given as sorted {frequency magnitude}
@@ -223,6 +245,35 @@ proc fit_noise {frequencies densities low high} {
         set flicker_power 0.0
     }
     return [list [expr {sqrt($white_power)}] [expr {$flicker_power/$white_power}]]
+}
+
+# Input-referred density of the chain from the sense pair's run and the
+# buffer's run on one frequency grid. The sense run gives its output and
+# input-referred densities, whose ratio is its gain; the buffer's density is
+# referred to its own input, and the two buffers add in power. Returns one
+# density for each frequency.
+proc refer_noise {frequencies sense_output sense_input buffer_frequencies buffer_input} {
+    require_numbers refer_noise $frequencies 3
+    foreach {what values} [list "sense output" $sense_output "sense input" $sense_input \
+            "buffer frequencies" $buffer_frequencies "buffer input" $buffer_input] {
+        require_numbers "refer_noise, $what" $values 3
+        if {[llength $values] != [llength $frequencies]} {
+            error "refer_noise: [llength $values] values of $what for [llength $frequencies] frequencies"
+        }
+    }
+    set densities {}
+    foreach frequency $frequencies output $sense_output input $sense_input \
+            buffer_frequency $buffer_frequencies buffer $buffer_input {
+        if {abs($buffer_frequency/$frequency - 1) > 1e-6} {
+            error "refer_noise: the grids differ at $frequency and $buffer_frequency Hz"
+        }
+        if {$output <= 0 || $input <= 0 || $buffer < 0} {
+            error "refer_noise: densities $output, $input and $buffer at $frequency Hz"
+        }
+        set gain [expr {$output/$input}]
+        lappend densities [expr {sqrt($input*$input + 2*($buffer/$gain)**2)}]
+    }
+    return $densities
 }
 
 # TONES
@@ -411,4 +462,89 @@ proc fit_polynomial {xs ys degree span} {
         error "fit_polynomial: [llength $points] points within +-$span"
     }
     return [least_squares $points]
+}
+
+# TRANSFERS
+# Linear interpolation in a table whose inputs rise.
+proc interpolate {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "interpolate: $x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high)/2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set share [expr {($x - $x0)/($x1 - $x0)}]
+    return [expr {[lindex $ys $low] + $share*([lindex $ys $high] - [lindex $ys $low])}]
+}
+
+# The differential DC transfer of the chain from the sense pair's outputs
+# S1 and S2 at each input and the buffer's transfer from its input to its
+# output. Returns buffer(S1) - buffer(S2) at each input.
+proc compose_transfer {sense_first sense_second buffer_in buffer_out} {
+    require_numbers compose_transfer $sense_first 2
+    require_numbers compose_transfer $sense_second 2
+    require_numbers compose_transfer $buffer_in 2
+    require_numbers compose_transfer $buffer_out 2
+    if {[llength $sense_first] != [llength $sense_second]} {
+        error "compose_transfer: [llength $sense_first] and [llength $sense_second] sense outputs"
+    }
+    if {[llength $buffer_in] != [llength $buffer_out]} {
+        error "compose_transfer: [llength $buffer_in] buffer inputs and [llength $buffer_out] outputs"
+    }
+    set previous -inf
+    foreach x $buffer_in {
+        if {$x <= $previous} {
+            error "compose_transfer: buffer inputs do not rise at $x"
+        }
+        set previous $x
+    }
+    set outputs {}
+    foreach first $sense_first second $sense_second {
+        lappend outputs [expr {[interpolate $buffer_in $buffer_out $first] - [interpolate $buffer_in $buffer_out $second]}]
+    }
+    return $outputs
+}
+
+# Fundamental gain of a DC transfer, given as a table over inputs that
+# rise, for a sine of the given amplitude about zero, over 256 points of
+# one period. A stage well inside its bandwidth compresses like this.
+proc transfer_gain {inputs outputs amplitude} {
+    if {$amplitude <= 0} {
+        error "transfer_gain: amplitude $amplitude is not positive"
+    }
+    set count 256
+    set sum 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set angle [expr {2*acos(-1)*$i/$count}]
+        set sum [expr {$sum + [interpolate $inputs $outputs [expr {$amplitude*sin($angle)}]]*sin($angle)}]
+    }
+    return [expr {2*$sum/$count/$amplitude}]
+}
+
+# Input 1 dB compression point of a DC transfer over the amplitudes given.
+proc transfer_p1db {inputs outputs amplitudes} {
+    require_numbers transfer_p1db $inputs 3
+    require_numbers transfer_p1db $outputs 3
+    if {[llength $inputs] != [llength $outputs]} {
+        error "transfer_p1db: [llength $inputs] inputs and [llength $outputs] outputs"
+    }
+    foreach previous [lrange $inputs 0 end-1] next [lrange $inputs 1 end] {
+        if {$next <= $previous} {
+            error "transfer_p1db: inputs do not rise at $next"
+        }
+    }
+    set gains {}
+    foreach amplitude $amplitudes {
+        lappend gains [transfer_gain $inputs $outputs $amplitude]
+    }
+    return [compression_point $amplitudes $gains]
 }
