@@ -22,7 +22,7 @@ bref REF_S 0 v = (v(swap) > {vdd/2} && v(cmp_en) > {vdd/2}) ? {shift} : 0
 rref REF_S REF 25
 
 * MODEL AND PAD LOADS
-nchain TAP REF OUTT OUTR VDD VSS D5 D4 D3 D2 D1 D0 chain_fit
+nchain TAP REF OUTT OUTR VDD VSS VSS D5 D4 D3 D2 D1 D0 chain_fit
 xloadt VDD OUTT VSS pad_load
 xloadr VDD OUTR VSS pad_load
 
