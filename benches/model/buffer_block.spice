@@ -1,0 +1,16 @@
+* one output buffer into its pad load, driven at its input, cut from the top level
+.include $ROOT/benches/pad_load.spice
+
+* SUPPLY
+vsup VDD 0 {vdd}
+vgnd VSS 0 0
+
+* INPUT AND TERMINATION
+* The deck that includes this sets level, the sense pair's output at code 32.
+vin S1 VSS dc {level} ac 1
+vmux MUX VSS {mux*vdd}
+xbterm TERM MUX VDD VSS sg13g2_buf_2
+
+* BUFFER AND PAD LOAD
+xbuft VDD VSS S1 OUTT_B TERM out_buffer
+xloadt VDD OUTT VSS pad_load
