@@ -11,7 +11,7 @@ module proberail_chain(TAP, REF, OUTT, OUTR, VDD, VSS, MUX, D5, D4, D3, D2, D1, 
   // signoff/proberail.toml model --corner tt, with the drawn blocks extracted.
   parameter real gain = 0.506255 from (0:inf);                // V/V, differential, pad mode, into the pad loads
   parameter real gain_mux = 0.522252 from (0:inf);            // V/V, mux mode, into the mux's input
-  parameter real sense_pole = 2.81194e9 from (0:inf);         // Hz, S1 and S2
+  parameter real sense_pole = 2.8119e9 from (0:inf);          // Hz, S1 and S2
   parameter real output_pole = 29.6076e9 from (0:inf);        // Hz, pad mode
   parameter real output_pole_mux = 39.8811e9 from (0:inf);    // Hz
   parameter real input_offset = 0.405198e-3;                  // V, at code 32
