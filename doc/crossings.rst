@@ -99,3 +99,39 @@ raises the second, while fs at 1.32 V and 100 C sits at 238.6 mV, so the
 two skewed corners and the trim range already fill most of the 90 to
 250 mV window. A buffer whose gate-source drop tracks the PMOS drop is the
 way out that we have not tried.
+
+Output path and mux mode
+------------------------
+
+The table above predates the output path estimate (2 ohm of Rparasitic
+between each buffer and its pin) and the mux mode. We reran the dc and p1db
+benches at the three corners that bound the level, extracted as above, in
+pad mode, and the dc bench in mux mode (``signoff sim sweeps/crossings.toml
+dc p1db --corner sf_cold,fs_hot,ff_hot_low``, then ``dc`` with ``--at
+mux=1``). Only these corners and benches were rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level, pad mode (mV)
+     - Level, mux mode (mV)
+     - Output minimum at 120 mV, pad mode (mV)
+   * - sf, 1.08 V, -20 C
+     - 88.8 to 99.1
+     - 90.8 to 101.3
+     - 46.4
+   * - fs, 1.32 V, 100 C
+     - 214.3 to 230.6
+     - 222.0 to 239.0
+     - 164.6
+   * - ff, 1.08 V, 100 C
+     - 164.0 to 178.9
+     - 166.3 to 181.7
+     - 118.1
+
+In pad mode the probe current crosses the 2 ohm, which takes 1.7 mV from the
+sf_cold level, so that corner now misses the specification's 90 mV at
+nominal, at code 0. In mux mode the termination sits on the buffer side of
+the estimate, and the level keeps 0.8 mV of margin there. Both stay in
+signoff/pending under crossing_level_sf_cold.

@@ -27,3 +27,8 @@ Fix: the third attempt is the design. With the drawn blocks extracted,
 sf_cold reads 90.5 to 101.0 mV and fs_hot 221.6 to 238.6 mV
 (doc/crossings.rst). With the kit's mismatch, 4 of 10 samples at sf_cold
 still fall under 90 mV (85.1 mV at worst), so the case stays open.
+
+The output path estimate added later (2 ohm between each buffer and its
+pin, spice/proberail.spice) lowers the pad-mode level at sf_cold to
+88.8 mV at code 0 at nominal (doc/crossings.rst), so the case is now missed
+without mismatch too. No fourth attempt was made.
