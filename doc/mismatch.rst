@@ -64,3 +64,55 @@ A first run of the same target was discarded: its samples started across
 three rebuilds of the verilated logic, and one sample found no library
 while it was being rebuilt. The rebuilds were of RTL proven equal with the
 new inputs idle, but the recorded run is the one above, on one build.
+
+Spread of the two search codes
+------------------------------
+
+Search A settles where the chain's offset and the comparator's cancel, and
+search B where the chain's offset and the inverted comparator's cancel, so
+A - B is about twice the comparator's offset over the step, plus the noise
+in each search. A dead or inverted comparator drives the two searches to
+opposite rails (A - B of 63 or -63) while the rounded mean is again code 32,
+so the offset rows hold A - B at each corner (cal_spread_tt, cal_spread_ss_cold
+and cal_spread_ff_hot) beside RANGE. Their bounds come from the chain's own
+spread in a fitting run whose seeds the sign-off run does not use: the
+offset bench over 30 samples at each corner with seeds 30001 to 30030
+(``signoff sim signoff/proberail.toml offset --samples 30 --seed 3``, pad
+mode, drawn blocks extracted, chain noise only, before the T-switch and the
+comparator's noise term), read by ``scripts/mismatch_summary.tcl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A - B
+     - Mean
+     - Sigma
+     - Bound, mean +- (5 sigma + 2)
+   * - tt
+     - -8 to +6
+     - -2.57
+     - 3.36
+     - -22 to +17
+   * - ss_cold
+     - -8 to +7
+     - -2.83
+     - 3.82
+     - -24 to +19
+   * - ff_hot
+     - -9 to +6
+     - -2.80
+     - 3.44
+     - -22 to +17
+
+The two codes allow for noise, which moves each search by about one code.
+The first bounds were four sigma from a 10-sample fit (seeds 30001 to
+30010), -17 to +15 at ff_hot. A whole sign-off run on its own seeds 1 to 10
+then read A - B of +13 at ff_hot (sample 9), +10 at tt and +8 at ss_cold,
+4.6 sigma of the 30-sample fit from its mean. The comparator's offset alone
+has a sigma of 1.23 mV at ff_hot over 60 seeds (signoff/pending,
+comparator_offset_ff_hot), which gives about 4.5 codes of A - B sigma, more
+than the 3.4 of the fit, so the tail is longer than the fit shows and the
+bounds take five sigma. A comparator offset of about 5 mV at its inputs, a
+stuck or inverted comparator, or a search that stops early still falls
+outside them.

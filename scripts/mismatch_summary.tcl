@@ -86,9 +86,10 @@ proc summarise {samples} {
         }
     }
     # The two searches differ by the comparator's offset over the step. The
-    # bound on A - B for the offset rows is the mean and four sigma of that
+    # bound on A - B for the offset rows is the mean and five sigma of that
     # spread, widened by two codes because noise moves each search by about
-    # one code.
+    # one code. Five, not four, because the comparator's offset has a longer
+    # tail than a sample of 30 shows (doc/mismatch.rst).
     set differences {}
     foreach a $column(code_a) b $column(code_b) {
         lappend differences [expr {$a - $b}]
@@ -115,8 +116,8 @@ proc summarise {samples} {
         difference_sigma $difference_sigma \
         difference_min [minimum $differences] \
         difference_max [maximum $differences] \
-        difference_low [expr {int(floor($difference_mean - 4*$difference_sigma - 2))}] \
-        difference_high [expr {int(ceil($difference_mean + 4*$difference_sigma + 2))}] \
+        difference_low [expr {int(floor($difference_mean - 5*$difference_sigma - 2))}] \
+        difference_high [expr {int(ceil($difference_mean + 5*$difference_sigma + 2))}] \
         mean_mv [mean $column(offset_mv)] \
         sigma_mv [sigma $column(offset_mv)] \
         worst_mv [worst $column(offset_mv)]]

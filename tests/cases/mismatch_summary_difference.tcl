@@ -33,6 +33,6 @@ foreach corner {tt ff_hot} {
     puts "check_mean_$corner = [near [dict get $figures difference_mean] 0.333333]"
     puts "check_sigma_$corner = [near [dict get $figures difference_sigma] 4.163332]"
     puts "check_extremes_$corner = [expr {[dict get $figures difference_min] == -3 && [dict get $figures difference_max] == 5}]"
-    puts "check_bound_$corner = [expr {[dict get $figures difference_low] == -19 && [dict get $figures difference_high] == 19}]"
+    puts "check_bound_$corner = [expr {[dict get $figures difference_low] == -23 && [dict get $figures difference_high] == 24}]"
 }
-puts "check_table = [regexp {\| tt \| 3 \|.*\| -3 to 5 \| \+0.33 \| 4.16 \| -19 to 19 \|} [table $summary]]"
+puts "check_table = [regexp {\| tt \| 3 \|.*\| -3 to 5 \| \+0.33 \| 4.16 \| -23 to 24 \|} [table $summary]]"
