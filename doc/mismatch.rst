@@ -113,6 +113,6 @@ then read A - B of +13 at ff_hot (sample 9), +10 at tt and +8 at ss_cold,
 has a sigma of 1.23 mV at ff_hot over 60 seeds (signoff/pending,
 comparator_offset_ff_hot), which gives about 4.5 codes of A - B sigma, more
 than the 3.4 of the fit, so the tail is longer than the fit shows and the
-bounds take five sigma. A comparator offset of about 5 mV at its inputs, a
+bounds take five sigma. A comparator offset of 7 mV or more at its inputs, a
 stuck or inverted comparator, or a search that stops early still falls
 outside them.
