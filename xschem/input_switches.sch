@@ -12,13 +12,29 @@ C {opin.sym} -200 -120 0 0 {name=p5 lab=G1}
 C {opin.sym} -200 -100 0 0 {name=p6 lab=G2}
 C {ipin.sym} -200 -80 0 0 {name=p7 lab=CAL}
 C {ipin.sym} -200 -60 0 0 {name=p8 lab=CALB}
-T {series switches: about 25 ohm on, ~45 fF channel at G1} 0 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MST l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tap switch as a T: two series halves of 40u, each about 12 ohm, so} 0 -300 0 0 0.2 0.2 {}
+T {the pair keeps the 25 ohm of a single 20u switch; ~90 fF of channel} 0 -280 0 0 0.2 0.2 {}
+T {each, so G1 carries about twice the load of the single switch} 0 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MST1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=CALB}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=TAP}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=G1}
+C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=MID}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VSS}
-T {always on, matches S_T on the reference side} 200 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=MST2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -80 0 0 {name=l17 lab=CALB}
+C {lab_pin.sym} 20 -110 0 0 {name=l18 lab=MID}
+C {lab_pin.sym} 20 -50 0 0 {name=l19 lab=G1}
+C {lab_pin.sym} 20 -80 0 0 {name=l20 lab=VSS}
+T {midpoint shunt to REF while CAL is high: a tap below VSS turns MST1 on} 0 20 0 0 0.2 0.2 {}
+T {through its grounded gate, and its current is taken from REF, which both} 0 40 0 0 0.2 0.2 {}
+T {gates share. 8u holds MID within ~15 mV of REF for 100 uA at ff_hot, so} 0 60 0 0 0.2 0.2 {}
+T {MST2 stays off; off in operation, it loads only MID} 0 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MSH l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 160 0 0 {name=l21 lab=CAL}
+C {lab_pin.sym} 20 130 0 0 {name=l22 lab=MID}
+C {lab_pin.sym} 20 190 0 0 {name=l23 lab=REF}
+C {lab_pin.sym} 20 160 0 0 {name=l24 lab=VSS}
+T {always on, the 25 ohm of the tap path on the reference side} 200 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MSR l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 220 -230 0 0 {name=l6 lab=REF}
