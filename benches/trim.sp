@@ -10,9 +10,9 @@ rref REF_S REF 25
 * START OF EACH OPERATING POINT
 * Every op starts from zero, where the idle comparator's latch is
 * metastable, its inputs float behind the open crossbar and the bias loop
-* sits in its off state. Newton then fails and, at ss_cold, gmin and source
-* stepping too, and ngspice falls back to a transient op. These guesses
-* pick one latch state and the running bias; they move no solution.
+* sits in its off state. Newton then fails at every point, and at ss_cold
+* gmin stepping too at some codes, which can end in a transient op. These
+* guesses pick one latch state and the running bias and move no solution.
 .nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)=1 v(xdut.cmpp)=0.06 v(xdut.cmpn)=0.06
 .nodeset v(xdut.vbp)=0.49 v(xdut.nb)=0.48
 
