@@ -6,7 +6,10 @@ proberail comparator decisions, hold through the reset phase and input offset
 .param vcm=0.15
 .param period=10n edge=50p
 .param stair_start=105.1n stair_step=0.2m stair_half=16
-.func stair_level(n) {stair_step*(stair_half - abs(2*stair_half - n))}
+* The levels sit half a step off zero. At an exact zero the nominal
+* comparator stays metastable for most of the low phase, and rounding in the
+* simulator decides when it resolves.
+.func stair_level(n) {stair_step*(stair_half + 0.5 - abs(2*stair_half - n))}
 .func stair_count(t) {floor((t - stair_start)/period)}
 .func stair_index(t) {min(stair_count(t), 4*stair_half)}
 .func stair_before(n) {n < 1 ? 0 : stair_level(n - 1)}
@@ -45,8 +48,13 @@ xdut VDD VSS INP INN CLK DEC comparator
 * logic input and wire
 cdec DEC VSS 10f
 
+* NOISE FIXTURE AT THE BENCH COMMON MODE
+.include $ROOT/benches/comparator_noise.spice
+vnoise_cm NOISE_CM VSS {vcm}
+
 .control
-save v(vdd) v(dec) v(step_diff) v(stair)
+save v(vdd) v(dec) v(step_diff) v(stair) v(noise_cm)
++ v(xfree_cmp.xp) v(xfree_cmp.xn) v(xfree_cmp.outp) v(xfree_cmp.outn)
 * A 50 ps step gives the same trip points as 10 ps in a third of the time.
 tran 50p 760n
 let t_end = time[length(time) - 1]
@@ -54,6 +62,26 @@ if t_end lt 759.9e-9
   echo "comparator: transient stopped at $&t_end s"
   quit 1
 end
+
+* INTEGRATION TIME OF THE FREE COMPARATOR
+* From its XP/XN mean rising through 20 mV, after the dip of the tail's turn-on,
+* to its outputs' mean reaching a tenth of the supply, where the latch has
+* taken over. The held comparator sits at the XP/XN mean of mid-integration.
+let free_x = 0.5*(v(xfree_cmp.xp) + v(xfree_cmp.xn))
+let free_out = 0.5*(v(xfree_cmp.outp) + v(xfree_cmp.outn))
+let free_out_level = 0.1*v(vdd)[0]
+meas tran cmp_vcm find v(noise_cm) at=1n
+meas tran cmp_int_start when free_x=0.02 rise=1
+meas tran cmp_int_end when free_out=$&free_out_level rise=1
+let cmp_int_middle = 0.5*(cmp_int_start + cmp_int_end)
+meas tran cmp_hold find free_x at=$&cmp_int_middle
+setplot const
+let cmp_int_ns = (tran1.cmp_int_end - tran1.cmp_int_start)*1e9
+let cmp_band = 0.5e9/cmp_int_ns
+let cmp_hold_mv = tran1.cmp_hold*1e3
+let cmp_vcm = tran1.cmp_vcm
+let cmp_hold = tran1.cmp_hold
+setplot tran1
 
 * UNIFORM GRID FOR READING DEC
 * The cycle count and stop time follow stair_half: ten step tests, then
@@ -95,5 +123,19 @@ if trips_valid
 else
   print dec_errors dec_stable
 end
+
+* NOISE ESTIMATE
+* ngspice's devices are silent in transient, so this is an estimate: the held
+* comparator's input-referred noise from 1 MHz to 1/(2 T), T the integration
+* time above.
+alterparam cmp_noise_hold = $&const.cmp_hold
+alterparam cmp_noise_vcm = $&const.cmp_vcm
+reset
+noise v(xnoise_cmp.xp, xnoise_cmp.xn) vnoise_inp dec 40 1meg $&const.cmp_band
+let cmp_noise_uv = inoise_total*1e6
+let cmp_int_ns = const.cmp_int_ns
+let cmp_band_mhz = const.cmp_band*1e-6
+let cmp_hold_mv = const.cmp_hold_mv
+print cmp_noise_uv cmp_int_ns cmp_band_mhz cmp_hold_mv
 .endc
 .end
