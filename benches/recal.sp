@@ -13,8 +13,19 @@ rrst RST_S RST_N 25
 
 * INPUTS
 * A 10 mV TAP pulse after DONE rises gives the gain.
-vtap TAP_S 0 pwl(0 0 1.26u 0 1.26005u 0.01 1.3u 0.01 1.30005u 0)
+vtap TAP_QUIET 0 pwl(0 0 1.26u 0 1.26005u 0.01 1.3u 0.01 1.30005u 0)
 rtap TAP_S TAP 25
+
+* TAP BOUNCE DURING THE RE-CALIBRATION
+* A level (tap_dc) and a tone (tap_tone peak at tap_frequency) on the tap
+* from just after the request until after the last decision of search B
+* (1.985 us). The tap is quiet again 14 ns before cal falls, so the offset
+* window after done sees the calibration alone.
+.param tap_dc=0 tap_tone=0 tap_frequency=1g
+vbounce BOUNCE 0 pwl(0 0 1.41u 0 1.411u 1 1.99u 1 1.991u 0)
+vtone TONE 0 sin(0 1 {tap_frequency})
+btap TAP_S TAP_QUIET v = v(bounce)*({tap_dc} + {tap_tone}*v(tone))
+vtone_level TONE_LEVEL 0 {tap_tone}
 vref REF_S 0 0
 rref REF_S REF 25
 
@@ -54,21 +65,69 @@ inoise VSS OUTT dc 0 ac 1
 vdraw DRAW 0 dc 0 trrandom(2 10n 5.5n 1 0)
 bnoise VSS OUTT i={noise_current}*v(draw)*(v(done) < {vdd/2} ? 1 : 0)
 
+* COMPARATOR NOISE FIXTURE
+* A second comparator held in its integration phase at the pads' common mode
+* gives the comparator's share for .noise, and a free one its integration
+* time. Both are idle through the calibration.
+.include $ROOT/benches/comparator_noise.spice
+bnoise_cm NOISE_CM VSS v = 0.5*(v(outt) + v(outr))
+
 .control
+* COMPARATOR INTEGRATION TIME
+* From the free comparator's XP/XN mean rising through 20 mV to its outputs'
+* mean reaching a tenth of the supply. The held comparator sits at the XP/XN
+* mean of mid-integration and at the pads' common mode.
+setplot const
+let cmp_band = 0
+let cmp_int_ns = 0
+let noise_out_uv = 0
+let cmp_noise_uv = 0
+let tone_on = 0
+save v(vdd) v(noise_cm) v(xfree_cmp.xp) v(xfree_cmp.xn) v(xfree_cmp.outp) v(xfree_cmp.outn)
+tran 20p 10n
+let free_x = 0.5*(v(xfree_cmp.xp) + v(xfree_cmp.xn))
+let free_out = 0.5*(v(xfree_cmp.outp) + v(xfree_cmp.outn))
+let free_out_level = 0.1*v(vdd)[0]
+meas tran cmp_vcm find v(noise_cm) at=1n
+meas tran cmp_int_start when free_x=0.02 rise=1
+meas tran cmp_int_end when free_out=$&free_out_level rise=1
+let cmp_int_middle = 0.5*(cmp_int_start + cmp_int_end)
+meas tran cmp_hold find free_x at=$&cmp_int_middle
+let const.cmp_band = 0.5/(cmp_int_end - cmp_int_start)
+let const.cmp_int_ns = (cmp_int_end - cmp_int_start)*1e9
+alterparam cmp_noise_hold = $&cmp_hold
+alterparam cmp_noise_vcm = $&cmp_vcm
+delete all
+reset
+
 * NOISE SIZE AT THE OPERATING POINT
+* The chain's output noise from 1 MHz to 2 GHz and the comparator's input
+* noise over its own band add in quadrature at the pads, where the
+* comparator's inputs sit.
 op
+let const.tone_on = v(tone_level) ne 0
 ac lin 1 10meg 10meg
 let z_out_ohm = mag(v(outt) - v(outr))
 noise v(outt, outr) inoise dec 20 1meg 2g
+let const.noise_out_uv = onoise_total*1e6
+noise v(xnoise_cmp.xp, xnoise_cmp.xn) vnoise_inp dec 20 1meg $&const.cmp_band
+let const.cmp_noise_uv = inoise_total*1e6
 setplot const
-let noise_amps = noise2.onoise_total/ac1.z_out_ohm
+let noise_amps = sqrt(noise_out_uv^2 + cmp_noise_uv^2)*1e-6/ac1.z_out_ohm
 alterparam noise_current = $&noise_amps
 reset
 
 save v(vdd) v(outt) v(outr) v(done) v(cal) v(cmp_en) v(recal) v(override_en)
 + v(override5) v(override4) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(a5)
-* Steps of at most 1 ns between the edges, which the simulator resolves on its own.
-tran 1n 2.04u
++ v(tap) v(xdut.g1) v(xdut.g2)
+* Steps of at most 1 ns between the edges, which the simulator resolves on its
+* own. A tone on the tap needs 20 steps a period, which the source does not
+* ask for by itself.
+if tone_on
+  tran 1n 2.04u 0 50p
+else
+  tran 1n 2.04u
+end
 meas tran supply find v(vdd) at=10n
 let half = 0.5*supply
 let period = 10e-9
@@ -136,6 +195,16 @@ let cal_delay_ns = (t_cal_rise - t_done_fall)*1e9
 let search_delay_cycles = (t_search_again - t_done_fall)/period
 let code_change = code_second - code_first
 let offset_second_mv = diff_second/gain*1e3
+
+* GATES DURING THE RE-CALIBRATION
+* From the start of search A to the last decision of search B
+let gate_diff = v(xdut.g1) - v(xdut.g2)
+meas tran gate_shift avg gate_diff from=1.465u to=1.985u
+meas tran tap_low min v(tap) from=1.465u to=1.985u
+meas tran tap_high max v(tap) from=1.465u to=1.985u
+let gate_shift_mv = gate_shift*1e3
+let tap_low_mv = tap_low*1e3
+let tap_high_mv = tap_high*1e3
 let gain_db = 20*log10(gain)
 let done_us = t_done*1e6
 
@@ -145,5 +214,7 @@ print override_step_error_mv override_step_error_steps override_code_error overr
 print override_done_high override_cal_low
 print recal_done_us recal_cycles done_low_cycles cal_delay_ns search_delay_cycles
 print code_second code_change offset_second_mv
+print gate_shift_mv tap_low_mv tap_high_mv
+print noise_out_uv cmp_noise_uv cmp_int_ns
 .endc
 .end

@@ -163,3 +163,40 @@ picks one or the other in each calibration, and the three corners moved by one c
 The run does not cover a re-calibration at another temperature than the first, a
 request during a calibration, or an override held through a re-calibration on the
 transistors. These remain covered by the logic bench only.
+
+### Tap bounce during the re-calibration
+
+A re-calibration runs while the chip works, so the tap can swing below ground while cal
+holds it off. The tap switch is a T (two series halves with their gates on cal's
+complement, and a shunt from their midpoint to REF while cal is high). A tap below
+about -0.1 V turns the first half on through its grounded gate, and its current is drawn
+from REF, which both gates share, so it reaches the chain as common mode.
+
+The recal bench takes the parameters tap_dc (a level) and tap_tone (the peak of a tone
+at tap_frequency, 1 GHz by default) and adds them to TAP from 1.41 us, just after the
+request, to 1.99 us, after the last decision of search B at 1.985 us. TAP is back at 0 V
+14 ns before cal falls, and the offset after the re-calibration is read from 2.01 to
+2.04 us with TAP at 0 V, as in the quiet run. The bench also prints gate_shift_mv, the
+mean of G1 - G2 from the start of search A to the last decision. With a tone on TAP the
+transient takes steps of at most 50 ps.
+
+`make recal-tap` runs the rows recal_offset_tap_low (TAP at -0.3 V) and
+recal_offset_tap_tone (250 mV at 1 GHz) at ff_hot, where the leak is largest. We ran
+both at ff_hot without mismatch with `signoff sim` (sense pair, self-bias, start-up and
+trim DAC extracted, every other block from its schematic), with the T-switch and, for
+comparison, with the single series switch it replaced:
+
+| Tap during the re-calibration | Switch | Code second | Offset second (mV) | Mean G1 - G2 (mV) |
+|---|---|---|---|---|
+| -0.3 V | T-switch | 32 | 0.51 | -0.0013 |
+| 250 mV at 1 GHz | T-switch | 32 | 0.51 | -0.00002 |
+| -0.3 V and 250 mV at 1 GHz | T-switch | 32 | 0.51 | -0.037 |
+| -0.3 V | single switch | 39 | 7.68 | -7.56 |
+| 250 mV at 1 GHz | single switch | 32 | 0.51 | -0.375 |
+
+The T-switch rows come from the bench whose noise current carries the comparator's
+share as well as the chain's. The single-switch rows come from the bench before that
+change, with the chain's share only, and the T-switch gave the same 0.513 mV with either
+noise size. With the single switch the tone shifted the gates by 0.375 mV, about a third
+of a step at ff_hot, and the code of this run did not move. One run takes
+215 to 370 CPU seconds at ff_hot on this machine, the upper figure with every core busy.
