@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -50 0 0 {name=l19 lab=G1}
 C {lab_pin.sym} 20 -80 0 0 {name=l20 lab=VSS}
 T {midpoint shunt to REF while CAL is high: a tap below VSS turns MST1 on} 0 20 0 0 0.2 0.2 {}
 T {through its grounded gate, and its current is taken from REF, which both} 0 40 0 0 0.2 0.2 {}
-T {gates share. 8u holds MID within ~15 mV of REF for 100 uA at ff_hot, so} 0 60 0 0 0.2 0.2 {}
+T {gates share. 8u holds MID within 8 mV of REF for the 87 uA of a -0.3 V tap at ff_hot, so} 0 60 0 0 0.2 0.2 {}
 T {MST2 stays off; off in operation, it loads only MID} 0 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MSH l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l21 lab=CAL}
