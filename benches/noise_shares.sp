@@ -19,7 +19,7 @@ let share_m2_uv = "inoise_total_n.xdut.xpair.xm2.nsg13_lv_pmos "*1e6
 let share_m3_uv = "inoise_total_n.xdut.xpair.xm3.nsg13_lv_pmos "*1e6
 let share_m4_uv = "inoise_total_n.xdut.xpair.xm4.nsg13_lv_pmos "*1e6
 let share_buffers_uv = 1e6*sqrt("inoise_total_n.xdut.xbuft.xmb.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xbufr.xmb.nsg13_lv_nmos "^2)
-let share_input_switches_uv = 1e6*sqrt("inoise_total_n.xdut.xin.xmst.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsr.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsc.nsg13_lv_nmos "^2)
+let share_input_switches_uv = 1e6*sqrt("inoise_total_n.xdut.xin.xmst1.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmst2.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsh.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsr1.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsr2.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsrh.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsc.nsg13_lv_nmos "^2)
 let dac_u = "inoise_total_n.xdut.xdac.xmu0.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmu1.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmu2.nsg13_lv_pmos "^2
 let dac_u = dac_u + "inoise_total_n.xdut.xdac.xmu3.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmu4.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmu5.nsg13_lv_pmos "^2
 let dac_u = dac_u + "inoise_total_n.xdut.xdac.xmuc.nsg13_lv_pmos "^2

@@ -34,12 +34,23 @@ C {lab_pin.sym} -20 160 0 0 {name=l21 lab=CAL}
 C {lab_pin.sym} 20 130 0 0 {name=l22 lab=MID}
 C {lab_pin.sym} 20 190 0 0 {name=l23 lab=REF}
 C {lab_pin.sym} 20 160 0 0 {name=l24 lab=VSS}
-T {always on, the 25 ohm of the tap path on the reference side} 200 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MSR l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference side copies the T, always on, so G1 and G2 see the same} 200 -300 0 0 0.2 0.2 {}
+T {resistance and capacitance; the shunt copy stays off} 200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MSR1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 220 -230 0 0 {name=l6 lab=REF}
-C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=G2}
+C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=MIDR}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=MSR2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -80 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 220 -110 0 0 {name=l26 lab=MIDR}
+C {lab_pin.sym} 220 -50 0 0 {name=l27 lab=G2}
+C {lab_pin.sym} 220 -80 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MSRH l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 160 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 220 130 0 0 {name=l30 lab=MIDR}
+C {lab_pin.sym} 220 190 0 0 {name=l31 lab=REF}
+C {lab_pin.sym} 220 160 0 0 {name=l32 lab=VSS}
 T {calibration short: only DC accuracy matters, kept small for G1 load} 400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MSC l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=CAL}
