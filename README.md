@@ -162,7 +162,7 @@ and parts that are not built stand in signoff/pending, which CI prints.
 
 | Block | Size (um) | Row on the block alone | Configuration |
 |---|---|---|---|
-| sense_pair | 28.9 x 31.8 | follower gain 0.84 at ss_cold, 0.80 min | signoff/sense_pair.toml |
+| sense_pair | 30.2 x 32.4 | follower gain 0.84 at ss_cold, 0.80 min | signoff/sense_pair.toml |
 | self_bias | 39.5 x 15.4 | loop current 24 to 51 uA, 20 to 60 uA | signoff/self_bias.toml |
 | startup | 21.3 x 5.2 | bias start-up, 2 us max | signoff/startup.toml |
 | trim_dac | 41.6 x 28.2 | step linearity over 10 mismatch samples, +-0.5 LSB | signoff/trim_dac.toml |
@@ -220,8 +220,9 @@ Runs outside CI:
 |---|---|---|
 | `make crossings` | skewed and crossed corners | doc/crossings.rst |
 | `make drift` | drift of the trimmed offset, 24 samples at tt | doc/datasheet.md, doc/design_review.rst |
-| `make mismatch` | offset bench, 30 samples at each corner, drawn with another seed than CI's | doc/mismatch.rst |
+| `make mismatch` | offset bench, 30 samples at each corner in each output mode, drawn with another seed than CI's | doc/mismatch.rst |
 | `make recal` | re-calibration request and override on the transistors | doc/cal_ctrl.md |
+| `make recal-tap` | re-calibration at ff_hot with TAP at -0.3 V and with a 250 mV 1 GHz tone, old and new tap switch compared in doc/cal_ctrl.md | doc/cal_ctrl.md |
 | `make model-records` | transfer to +-300 mV, DC shift, two-tone spectrum and calibration over input offsets, with the model | doc/model.rst |
 | `make logic-bench` | the logic bench alone | |
 | `make flow` | cal_ctrl through OpenROAD | doc/flow.rst |
@@ -230,5 +231,6 @@ Runs outside CI:
 
 CI (`.ci/run`) installs what it needs, builds everything, runs `make test`
 and then `signoff run` on every configuration in signoff/: proberail (the
-chain), noise_schematic (the chain's noise on schematic netlists), and
-sense_pair, self_bias, startup and trim_dac (the drawn blocks).
+chain), noise_schematic (the chain's noise on schematic netlists),
+substrate (substrate coupling on schematic netlists, doc/substrate.rst),
+and sense_pair, self_bias, startup and trim_dac (the drawn blocks).
