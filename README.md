@@ -222,7 +222,7 @@ Runs outside CI:
 | `make drift` | drift of the trimmed offset, 24 samples at tt | doc/datasheet.md, doc/design_review.rst |
 | `make mismatch` | offset bench, 30 samples at each corner in each output mode, drawn with another seed than CI's | doc/mismatch.rst |
 | `make recal` | re-calibration request and override on the transistors | doc/cal_ctrl.md |
-| `make recal-tap` | re-calibration at ff_hot with TAP at -0.3 V and with a 250 mV 1 GHz tone, old and new tap switch compared in doc/cal_ctrl.md | doc/cal_ctrl.md |
+| `make recal-tap` | re-calibration at ff_hot with TAP at -0.3 V and with a 250 mV 1 GHz tone | doc/cal_ctrl.md |
 | `make model-records` | transfer to +-300 mV, DC shift, two-tone spectrum and calibration over input offsets, with the model | doc/model.rst |
 | `make logic-bench` | the logic bench alone | |
 | `make flow` | cal_ctrl through OpenROAD | doc/flow.rst |
