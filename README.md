@@ -23,8 +23,10 @@ through a 6-bit current DAC.
 The sensing pair is two PMOS source followers with their bodies tied to
 their sources, so the follower gain stays near one. A constant-gm self-bias
 with a start-up circuit sets their current sources, and NMOS followers drive
-the pads about 150 mV above ground. For calibration a series switch opens
-the tap and both gates sit on the reference. A PMOS-input StrongARM
+the pads about 150 mV above ground. For calibration a T-switch opens the
+tap, with its midpoint shunted to the reference so that a tap below ground
+leaks into REF and not into the gate, and both gates sit on the
+reference. A PMOS-input StrongARM
 comparator reads the two pad outputs through a swap crossbar, and cal_ctrl
 runs one search with the inputs straight and one with them swapped, then
 applies the rounded mean of the two codes.

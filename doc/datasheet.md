@@ -99,7 +99,9 @@ straight) and search B (inputs swapped), 24 cycles each with four cycles
 between them, and applies (A + B + 1) >> 1 two cycles later. done rises on
 the 118th rising edge of clk after the release, 1.18 us at 100 MHz. During
 calibration CAL opens the tap switch S_T and shorts both gates to REF, so
-the outputs carry no signal until done rises. Each bit is decided by a
+the outputs carry no signal until done rises. S_T is a T-switch whose
+midpoint is shunted to REF while CAL is high, so a tap that swings below
+ground during a re-calibration leaks into REF, which both gates share. Each bit is decided by a
 majority of three comparisons after one settling cycle.
 
 A rising edge of recal while done is high starts a new calibration. done
