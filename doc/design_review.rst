@@ -273,3 +273,134 @@ schematic; ``signoff run signoff/proberail.toml`` is the sign-off run.
        second-order product -42.8, -40.9 and -44.6 dBc on the transistors
        against -42.0, -40.1 and -43.9 dBc on the model. DC shift against
        amplitude in the datasheet, from ``make model-records``.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landed IP with four blocks drawn was reviewed again, and the plan's
+changes after it were read before work (findings 16 to 28 of that review).
+Each repair names the run that shows it. "Extracted" has the meaning above;
+the sign-off run is the whole ``signoff run`` of each configuration in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Repair, or the reason for none
+     - Run and result
+   * - 16, 26
+     - The model took its gain and poles from the whole chain's ac run and
+       was compared with that same run, so model_gain agreed with any
+       circuit (0.0009 dB with the buffer ten times too wide). It was fitted
+       in pad mode only.
+     - The model bench fits each parameter from block runs at the corner of
+       the run: the sense pair with the input switches, DAC and both buffer
+       inputs, for the follower gain, the S1 pole and the trim step; one
+       buffer into the mode's load, for its gain, pole and output
+       resistance; noise and the transfers from the same blocks. The top
+       level's estimates are copied onto the nets each block run holds, and
+       the termination control in the block runs comes from the bench's own
+       kit cell. The model has a MUX input and is held to the whole
+       extracted chain in both modes, on the midband gain (model_gain) and
+       on the -3 dB bandwidth (project row model_bandwidth, 2% at most).
+       The planted fault term_inverted (an inverter in place of the buffer
+       that drives TERM) moves the chain's gain and not the block runs.
+     - Model bench of the sign-off run: gain error @MODEL_GAIN@; bandwidth
+       error @MODEL_BW@. The gain error stays small because every element
+       that sets the midband gain is in a block run; what is left is the
+       split at S1. With term_inverted, ``signoff sim`` of the model bench
+       read 1.43, 1.48 and 1.44 dB in pad mode and 0.92, 0.82 and 1.14 dB
+       in mux mode at tt, ss_cold and ff_hot, and the fault check of the
+       sign-off run fails both rows with it (doc/model.rst).
+   * - 17, 28
+     - With DEC tied low the start-up run printed every judged figure as
+       before, because both searches end at the rails and their rounded
+       mean is code 32 again; range and the two codes were neither saved
+       nor judged, and a bound on the codes from the comparator alone would
+       fail good samples.
+     - The start-up deck saves and prints range, code_a, code_b and their
+       difference, and the project row cal_range_startup holds range at 0
+       at every corner. The offset run holds range at 0 (cal_range) and
+       code_a - code_b within a bound at each corner (cal_spread_tt,
+       cal_spread_ss_cold, cal_spread_ff_hot): the mean and five sigma of a
+       30-sample fitting run on other seeds, widened by two codes for noise
+       (doc/mismatch.rst). The planted fault comparator_polarity reads the
+       comparator's output from the wrong side of its latch.
+     - With comparator_polarity at tt (``signoff sim``, extracted) the
+       start-up run read code_a 63, code_b 0, range 1 and the final code
+       32, with the step gain unchanged at -5.78 dB; the fault check fails
+       cal_range_startup. Sign-off run: range 0 in every run, A - B
+       @SPREAD@.
+   * - 18, 24, 25
+     - The 50 ohm probe set the output followers' current, so with the pad
+       open the outputs sat near 0.5 V and the calibrated offset was
+       +2.16 mV; an always-on sink or load breaks pad mode; the output
+       path's resistance was in no run.
+     - A mode input. MUX switches in a termination in each out_buffer
+       (rppd 12 by 1.8 um in series with a 120 um NMOS, about 50 ohm at tt,
+       sized for 5 mA at fs_hot), off in pad mode. cal_ctrl takes mux_mode,
+       and either edge starts a calibration over (logic bench cases
+       mode_change, mode_change_in_search_a, mode_change_in_search_b,
+       mode_high_at_reset). A 2 ohm Rparasitic between each buffer and its
+       pin stands for the follower source straps, vias and wire, with the
+       termination on the buffer side. Project rows in mux mode carry the
+       specification's limits: level, gain, bandwidth, start-up step gain,
+       supply current, range, and offset over 3 samples at each corner.
+     - Sign-off run, mux mode: @MUX@. Pad mode with the 2 ohm: level
+       @PAD_LEVEL@. ``make crossings`` corners rerun for the level
+       (doc/crossings.rst): sf, 1.08 V, -20 C reads 88.8 mV in pad mode
+       and 90.8 mV in mux mode, in signoff/pending.
+   * - 19
+     - With CAL high the tap switch's gate sat at VSS, so a tap below about
+       -0.1 V leaked into G1: -7.6 mV of G1 - G2 at -0.3 V at ff_hot.
+     - S_T is a T-switch: two 40 um halves in series and an 8 um shunt from
+       their midpoint to REF while CAL is high. The reference side copies
+       the two halves, always on, and an off shunt, so both gates see the
+       same path. The planted fault tap_shunt_gate ties the shunt's gate to
+       VSS.
+     - Project rows recal_offset_tap_low and recal_offset_tap_tone (recal
+       bench, ff_hot, offset after a re-calibration with TAP at -0.3 V, or
+       with 250 mV at 1 GHz, read with TAP at 0 V): @RECAL@. The single
+       switch read +7.68 mV (code 39) with TAP at -0.3 V, and the fault
+       18.9 mV (code 50), both ``signoff sim`` at ff_hot (doc/cal_ctrl.md).
+       Bandwidth at ss_cold fell from 2.28 to @BW_SS@ GHz.
+   * - 20, 27
+     - The sense pair held no p+ outside its wells, every run tied the
+       substrate to VSS, and a substrate node beside VSS would merge with it
+       in LVS.
+     - A p+ ring on VSS round the sense pair, with a strip between the
+       follower row and the current sources. The coupling is judged on the
+       schematic netlists (configuration substrate): every NMOS body, rppd
+       body, n-well estimate and wire estimate of the IP, the kit cells'
+       bodies among them, moves to one substrate node, driven through a
+       stated estimate (doc/substrate.rst). The planted fault
+       substrate_well drops one n-well estimate of S2.
+     - Sign-off run of signoff/substrate.toml: the differential output
+       referred to the input per volt of local substrate is @SUB@, against
+       the project row's 0.5%; about 5.6% of the swing reaches the pads as
+       common mode. The ring left the bandwidth at ss_cold within 0.1%.
+   * - 7
+     - The comparator's noise was in no run (signoff/pending).
+     - An estimate from .noise of a second comparator held in its
+       integration phase (CLK low, XP and XN held at their mid-integration
+       level), over 1 MHz to 1/(2 T_int) with T_int from a transient of a
+       free copy. The offset and recal benches size their noise current
+       from the chain's and the comparator's noise in quadrature.
+     - Comparator bench: @CMP_NOISE@ (project row comparator_noise, 300 uV
+       at most). The noise current at one pad rose from 5.15 to 6.84 uA at
+       tt and from 5.71 to 8.45 uA at ff_hot.
+   * - 21
+     - Figures that picked the better value: the schematic noise and the
+       trim span.
+     - The README and the datasheet quote each run's worst with its corner,
+       and the span at each corner beside the specification's +-40 mV.
+     - Read against the sign-off run.
+   * - 22
+     - The trim bench's operating point failed at ss_cold at 14 of 66
+       points and fell back to a transient op.
+     - Node guesses for the idle comparator's latch and inputs and for the
+       bias, which only start Newton (doc/failures/trim_operating_point.rst).
+     - Every point converges at every corner; lsb_mv, span_mv and
+       step_max_mv are the same to five digits at ss_cold.
