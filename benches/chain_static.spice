@@ -23,3 +23,12 @@ vd0 D0 VSS 0
 xdut VDD VSS TAP REF OUTT OUTR CLK CAL SWAP CMP_EN MUX D5 D4 D3 D2 D1 D0 DEC proberail
 xloadt VDD OUTT VSS pad_load
 xloadr VDD OUTR VSS pad_load
+
+* START OF EACH OPERATING POINT
+* Every op starts from zero, where the idle comparator's latch is
+* metastable, its inputs float behind the open crossbar and the bias loop
+* sits in its off state. Newton then fails at every point, and at ss_cold
+* gmin stepping too at some codes, which can end in a transient op. These
+* guesses pick one latch state and the running bias and move no solution.
+.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)=1 v(xdut.cmpp)=0.06 v(xdut.cmpn)=0.06
+.nodeset v(xdut.vbp)=0.49 v(xdut.nb)=0.48

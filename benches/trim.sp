@@ -7,15 +7,6 @@ rtap TAP_S TAP 25
 vref REF_S 0 0
 rref REF_S REF 25
 
-* START OF EACH OPERATING POINT
-* Every op starts from zero, where the idle comparator's latch is
-* metastable, its inputs float behind the open crossbar and the bias loop
-* sits in its off state. Newton then fails at every point, and at ss_cold
-* gmin stepping too at some codes, which can end in a transient op. These
-* guesses pick one latch state and the running bias and move no solution.
-.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)=1 v(xdut.cmpp)=0.06 v(xdut.cmpn)=0.06
-.nodeset v(xdut.vbp)=0.49 v(xdut.nb)=0.48
-
 .control
 op
 let supply = v(vdd)

@@ -14,16 +14,17 @@ C {ipin.sym} -200 -80 0 0 {name=p7 lab=CAL}
 C {ipin.sym} -200 -60 0 0 {name=p8 lab=CALB}
 T {tap switch as a T: two series halves of 40u, each about 12 ohm, so} 0 -300 0 0 0.2 0.2 {}
 T {the pair keeps the 25 ohm of a single 20u switch; ~90 fF of channel} 0 -280 0 0 0.2 0.2 {}
-T {each, so G1 carries about twice the load of the single switch} 0 -260 0 0 0.2 0.2 {}
+T {each, so G1 carries about twice the load of the single switch. MID and} 0 -260 0 0 0.2 0.2 {}
+T {G1 take the inner diffusions, the smaller junctions to the substrate} 0 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MST1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=CALB}
-C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=TAP}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=MID}
+C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=MID}
+C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=TAP}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=MST2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -80 0 0 {name=l17 lab=CALB}
-C {lab_pin.sym} 20 -110 0 0 {name=l18 lab=MID}
-C {lab_pin.sym} 20 -50 0 0 {name=l19 lab=G1}
+C {lab_pin.sym} 20 -110 0 0 {name=l18 lab=G1}
+C {lab_pin.sym} 20 -50 0 0 {name=l19 lab=MID}
 C {lab_pin.sym} 20 -80 0 0 {name=l20 lab=VSS}
 T {midpoint shunt to REF while CAL is high: a tap below VSS turns MST1 on} 0 20 0 0 0.2 0.2 {}
 T {through its grounded gate, and its current is taken from REF, which both} 0 40 0 0 0.2 0.2 {}
@@ -38,13 +39,13 @@ T {reference side copies the T, always on, so G1 and G2 see the same} 200 -300 0
 T {resistance and capacitance; the shunt copy stays off} 200 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MSR1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 220 -230 0 0 {name=l6 lab=REF}
-C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=MIDR}
+C {lab_pin.sym} 220 -230 0 0 {name=l6 lab=MIDR}
+C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=REF}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=MSR2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -80 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 220 -110 0 0 {name=l26 lab=MIDR}
-C {lab_pin.sym} 220 -50 0 0 {name=l27 lab=G2}
+C {lab_pin.sym} 220 -110 0 0 {name=l26 lab=G2}
+C {lab_pin.sym} 220 -50 0 0 {name=l27 lab=MIDR}
 C {lab_pin.sym} 220 -80 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MSRH l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 160 0 0 {name=l29 lab=VSS}

@@ -57,3 +57,9 @@ The figures do not move. With the drawn blocks extracted, ss_cold:
 
 The 63 steps lie between 0.62329 and 0.62435 mV in every run, so no code
 landed on a wrong solution.
+
+The substrate bench, which runs the same chain at three codes with every
+body on a free substrate node, later failed its operating point at ss_cold
+in the same way once the reference switch became a T. The guesses
+therefore moved into benches/chain_static.spice, which every bench of the
+chain at a fixed code includes.
