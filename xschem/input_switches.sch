@@ -14,8 +14,8 @@ C {ipin.sym} -200 -80 0 0 {name=p7 lab=CAL}
 C {ipin.sym} -200 -60 0 0 {name=p8 lab=CALB}
 T {tap switch as a T: two series halves of 40u, each about 12 ohm, so} 0 -300 0 0 0.2 0.2 {}
 T {the pair keeps the 25 ohm of a single 20u switch; ~90 fF of channel} 0 -280 0 0 0.2 0.2 {}
-T {each, so G1 carries about twice the load of the single switch. MID and} 0 -260 0 0 0.2 0.2 {}
-T {G1 take the inner diffusions, the smaller junctions to the substrate} 0 -240 0 0 0.2 0.2 {}
+T {each, so G1 carries about twice the load of the single switch. Each half} 0 -260 0 0 0.2 0.2 {}
+T {has its inner diffusion, the smaller junction, on the node nearer the gate} 0 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MST1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=CALB}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=MID}
