@@ -307,13 +307,14 @@ the sign-off run is the whole ``signoff run`` of each configuration in CI.
        on the -3 dB bandwidth (project row model_bandwidth, 2% at most).
        The planted fault term_inverted (an inverter in place of the buffer
        that drives TERM) moves the chain's gain and not the block runs.
-     - Model bench of the sign-off run: gain error @MODEL_GAIN@; bandwidth
-       error @MODEL_BW@. The gain error stays small because every element
+     - Model bench of the sign-off run: gain error 0.0017 to 0.0018 dB over the three corners and both modes, worst 0.0018 dB at ff_hot in pad mode; bandwidth
+       error 0.16 to 1.00%, worst at ff_hot in mux mode. The gain error stays small because every element
        that sets the midband gain is in a block run; what is left is the
        split at S1. With term_inverted, ``signoff sim`` of the model bench
        read 1.43, 1.48 and 1.44 dB in pad mode and 0.92, 0.82 and 1.14 dB
-       in mux mode at tt, ss_cold and ff_hot, and the fault check of the
-       sign-off run fails both rows with it (doc/model.rst).
+       in mux mode at tt, ss_cold and ff_hot, and bandwidth errors of 2.7 to
+       2.8% in pad mode. The fault check of the sign-off run fails
+       model_gain with it (doc/model.rst).
    * - 17, 28
      - With DEC tied low the start-up run printed every judged figure as
        before, because both searches end at the rails and their rounded
@@ -330,9 +331,10 @@ the sign-off run is the whole ``signoff run`` of each configuration in CI.
        comparator's output from the wrong side of its latch.
      - With comparator_polarity at tt (``signoff sim``, extracted) the
        start-up run read code_a 63, code_b 0, range 1 and the final code
-       32, with the step gain unchanged at -5.78 dB; the fault check fails
-       cal_range_startup. Sign-off run: range 0 in every run, A - B
-       @SPREAD@.
+       32, with the step gain unchanged at -5.78 dB. The fault check of the
+       sign-off run reruns the mux-mode start-up row (cal_range_startup_mux,
+       tt) with it and sees it fail. Sign-off run: range 0 in every run, A - B
+       from -4 to +3 codes at tt, -2 to +4 at ss_cold and -7 to +5 at ff_hot (10 samples each).
    * - 18, 24, 25
      - The 50 ohm probe set the output followers' current, so with the pad
        open the outputs sat near 0.5 V and the calibrated offset was
@@ -348,8 +350,8 @@ the sign-off run is the whole ``signoff run`` of each configuration in CI.
        termination on the buffer side. Project rows in mux mode carry the
        specification's limits: level, gain, bandwidth, start-up step gain,
        supply current, range, and offset over 3 samples at each corner.
-     - Sign-off run, mux mode: @MUX@. Pad mode with the 2 ohm: level
-       @PAD_LEVEL@. ``make crossings`` corners rerun for the level
+     - Sign-off run, mux mode: level 118.5 to 202.7 mV, gain -5.83 dB and bandwidth 2.23 GHz at worst (ss_cold), step gain -5.51 dB and supply current 8.80 mA at tt, offset after calibration -0.27 to +0.31 mV over 3 samples at each corner, range 0. Pad mode with the 2 ohm: level
+       112.5 to 201.1 mV (was 114.8 to 207.9 mV), supply current 8.62 mA at tt. ``make crossings`` corners rerun for the level
        (doc/crossings.rst): sf, 1.08 V, -20 C reads 88.8 mV in pad mode
        and 90.8 mV in mux mode, in signoff/pending.
    * - 19
@@ -362,10 +364,10 @@ the sign-off run is the whole ``signoff run`` of each configuration in CI.
        VSS.
      - Project rows recal_offset_tap_low and recal_offset_tap_tone (recal
        bench, ff_hot, offset after a re-calibration with TAP at -0.3 V, or
-       with 250 mV at 1 GHz, read with TAP at 0 V): @RECAL@. The single
+       with 250 mV at 1 GHz, read with TAP at 0 V): +0.51 mV in both, code 32. The single
        switch read +7.68 mV (code 39) with TAP at -0.3 V, and the fault
        18.9 mV (code 50), both ``signoff sim`` at ff_hot (doc/cal_ctrl.md).
-       Bandwidth at ss_cold fell from 2.28 to @BW_SS@ GHz.
+       Bandwidth at ss_cold fell from 2.28 to 2.22 GHz.
    * - 20, 27
      - The sense pair held no p+ outside its wells, every run tied the
        substrate to VSS, and a substrate node beside VSS would merge with it
@@ -378,7 +380,7 @@ the sign-off run is the whole ``signoff run`` of each configuration in CI.
        stated estimate (doc/substrate.rst). The planted fault
        substrate_well drops one n-well estimate of S2.
      - Sign-off run of signoff/substrate.toml: the differential output
-       referred to the input per volt of local substrate is @SUB@, against
+       referred to the input per volt of local substrate is 0.4999% at worst (ss_cold, code 0, 1 GHz). Before the T-switch the same bench read 0.342%; the T-switch and its copy on the reference side put more junction on the gate nodes, and the substrate common mode there turns differential at the end codes, where the branch currents differ. Narrower halves (30 um, 0.509%), the reference shunt on TAP (0.568%) and no reference shunt (0.576%) were worse; putting the node nearer each gate on the inner diffusion gave 0.4999%, so the row holds with no margin (doc/substrate.rst), against
        the project row's 0.5%; about 5.6% of the swing reaches the pads as
        common mode. The ring left the bandwidth at ss_cold within 0.1%.
    * - 7
@@ -388,14 +390,16 @@ the sign-off run is the whole ``signoff run`` of each configuration in CI.
        level), over 1 MHz to 1/(2 T_int) with T_int from a transient of a
        free copy. The offset and recal benches size their noise current
        from the chain's and the comparator's noise in quadrature.
-     - Comparator bench: @CMP_NOISE@ (project row comparator_noise, 300 uV
+     - Comparator bench: 87.9, 69.1 and 117.6 uV at tt, ss_cold and ff_hot (project row comparator_noise, 300 uV
        at most). The noise current at one pad rose from 5.15 to 6.84 uA at
        tt and from 5.71 to 8.45 uA at ff_hot.
    * - 21
      - Figures that picked the better value: the schematic noise and the
        trim span.
      - The README and the datasheet quote each run's worst with its corner,
-       and the span at each corner beside the specification's +-40 mV.
+       and the span at each corner beside the specification's +-40 mV. The
+       planted faults were written again against the current sources, so
+       each applies without fuzz.
      - Read against the sign-off run.
    * - 22
      - The trim bench's operating point failed at ss_cold at 14 of 66

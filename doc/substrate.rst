@@ -283,3 +283,40 @@ PDK and tool notes
 - ngspice 45 returned a single point for ``ac lin 2`` between two
   frequencies (``ac lin 3`` returns three), so each frequency is a run of
   its own.
+
+With the tap T-switch
+---------------------
+
+The table above was run before the tap switch became a T. The T puts two
+40 um halves and a shunt where one 20 um switch was, and the reference side
+copies them, so the gate nodes and the midpoints carry more junction to the
+substrate. The common mode that reaches the gates turns differential at
+codes 0 and 63, where the DAC makes the two branch currents differ, so the
+figure grew at the end codes. ``signoff sim signoff/substrate.toml
+substrate --corner ss_cold`` at ss_cold, code 0, 1 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input switches
+     - input_pct
+   * - single switches on both sides (table above)
+     - 0.342
+   * - T on the tap side, single switch on the reference side
+     - 1.460
+   * - T on both sides, reference shunt on REF
+     - 0.500
+   * - T on both sides, reference shunt on TAP
+     - 0.568
+   * - T on both sides, no reference shunt
+     - 0.576
+   * - T on both sides with 30 um halves
+     - 0.509
+   * - T on both sides, the node nearer each gate on the inner diffusion (as built)
+     - 0.49995
+
+The sign-off run of CI read 0.4999% at ss_cold, 0.442% at tt and 0.407%
+at ff_hot, so the row holds with no margin. Common mode at the pads reached
+6.0% of the local swing at ss_cold. We have not found what sets the rest of
+the rise from 0.342%; a wider study of the input network against the
+substrate is listed in signoff/pending (substrate_margin).

@@ -110,50 +110,64 @@ on the buffer side of it.
 
 ## Results
 
-Figures from one `signoff run signoff/proberail.toml -j 5` on this
-machine (SIGNOFF PASS), worst value over the three corners tt, ss_cold and ff_hot, and
-over 10 mismatch samples at each corner where the row has them. The run
-simulates the sense pair, self-bias, start-up circuit and trim DAC from the
-extraction of their drawn layouts (capacitance only; the sense pair and DAC
-with parallel fingers merged, doc/layout.rst) and every other block from
-its schematic. The Source column says which. The tool's own table labels
-every status "on the schematic" (the top level is a schematic); the
-extracted blocks are read in the netlists it simulates (`cells.spice` of
-each run, whose drawn cells are headed "extracted by the project" and
-"extracted by Magic").
+Figures from the whole `signoff run` of each configuration in one `.ci/run`
+on a fresh clone of this machine (every configuration SIGNOFF PASS), worst
+value over the three corners tt, ss_cold and ff_hot, and over the mismatch
+samples of each row that has them (10 at each corner in pad mode, 3 in mux
+mode). The run simulates the sense pair, self-bias, start-up circuit and
+trim DAC from the extraction of their drawn layouts (capacitance only; the
+sense pair and DAC with parallel fingers merged, doc/layout.rst) and every
+other block from its schematic. The Source column says which. The tool's
+own table labels every status "on the schematic" (the top level is a
+schematic); the extracted blocks are read in the netlists it simulates
+(`cells.spice` of each run, whose drawn cells are headed "extracted by the
+project" and "extracted by Magic").
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| step gain of the whole chain after calibration | -10 dB min | -5.78 dB | ss_cold | extracted |
-| midband gain | -10 dB min | -6.00 dB | ss_cold | extracted |
-| -3 dB bandwidth, worst of codes 0, 32 and 63, TAP alone | 2 GHz min | 2.29 GHz | ss_cold | extracted |
-| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 208 uV | ff_hot | extracted |
-| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 199 uV at tt | | schematic, `signoff run signoff/noise_schematic.toml` |
-| offset after calibration, noise acting | +-1.5 mV | -0.96 mV | ff_hot | extracted |
-| offset before trim (reported) | | 13.6 mV | | extracted |
-| output DC level | 90 to 250 mV | 114.8 to 207.9 mV | ss_cold, ff_hot | extracted |
-| input 1 dB compression, 100 MHz | 120 mV min | 360 mV | ss_cold | extracted |
-| output minimum at 120 mV peak | 40 mV min | 66.5 mV | ss_cold | extracted |
+| step gain of the whole chain after calibration | -10 dB min | -6.00 dB | ss_cold | extracted |
+| midband gain | -10 dB min | -6.22 dB | ss_cold | extracted |
+| -3 dB bandwidth, worst of codes 0, 32 and 63, TAP alone | 2 GHz min | 2.22 GHz | ss_cold | extracted |
+| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 213.0 uV | ff_hot | extracted |
+| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 211.0 uV | ff_hot | schematic, signoff/noise_schematic.toml |
+| offset after calibration, noise acting | +-1.5 mV | -1.19 mV | ff_hot | extracted |
+| offset before trim (reported) | | 17.9 mV | ff_hot | extracted |
+| output DC level | 90 to 250 mV | 112.5 to 201.1 mV | ss_cold, ff_hot | extracted |
+| input 1 dB compression, 100 MHz | 120 mV min | 362 mV | ss_cold | extracted |
+| output minimum at 120 mV peak | 40 mV min | 65.4 mV | ss_cold | extracted |
 | trim LSB | 1.3 mV max | 1.03 mV | ff_hot | extracted |
 | calibration time after VDD at 90% | 2 us max | 1.23 us | all | extracted |
 | self-bias settled after VDD at 90% | 2 us max | 0 us | all | extracted |
-| supply current at tt | 12 mA max | 8.78 mA | tt | extracted |
-| common-mode rejection, 100 MHz (stretch) | 30 dB | 42.9 dB | ff_hot | extracted |
-| -3 dB bandwidth (stretch) | 3 GHz | 2.29 GHz, missed | ss_cold | extracted |
-| comparator offset alone, at tt | +-3 mV | -0.7 mV | tt | schematic |
-| Verilog-A model midband gain against the transistors | 0.5 dB max | 0.003 dB | all | model and extracted |
+| supply current at tt | 12 mA max | 8.62 mA | tt | extracted |
+| common-mode rejection, 100 MHz (stretch) | 30 dB | 41.4 dB | ff_hot | extracted |
+| -3 dB bandwidth (stretch) | 3 GHz | 2.22 GHz, missed | ss_cold | extracted |
+| comparator offset alone, at tt | +-3 mV | -0.8 mV | tt | schematic |
+| comparator noise, at its inputs (.noise estimate) | 300 uV max | 117.6 uV | ff_hot | schematic |
+| Verilog-A model midband gain against the transistors, both modes | 0.5 dB max | 0.0018 dB | ff_hot | model and extracted |
+| Verilog-A model bandwidth against the transistors, both modes | 2% max | 1.00% | ff_hot, mux | model and extracted |
+| RANGE after calibration, start-up and offset runs | 0 | 0 | all | extracted |
+| code A - B over the offset samples | -22..17, -24..19, -22..17 | -4..3, -2..4, -7..5 | tt, ss_cold, ff_hot | extracted |
+| mux mode: output DC level | 90 to 250 mV | 118.5 to 202.7 mV | ss_cold, ff_hot | extracted |
+| mux mode: midband gain | -10 dB min | -5.83 dB | ss_cold | extracted |
+| mux mode: -3 dB bandwidth, TAP alone | 2 GHz min | 2.23 GHz | ss_cold | extracted |
+| mux mode: step gain and supply current at tt | -10 dB min, 12 mA max | -5.51 dB, 8.80 mA | tt | extracted |
+| mux mode: offset after calibration, 3 samples | +-1.5 mV | +0.31 mV | tt | extracted |
+| offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | +0.51 mV, +0.51 mV | ff_hot | extracted |
+| substrate to input, per volt of local substrate | 0.5% max | 0.4999% | ss_cold | schematic, signoff/substrate.toml |
 | failed checks of the logic bench | 0 max | 0 | | Icarus, RTL |
 | outputs unknown after reset | 0 max | 0 | | Icarus, RTL |
 | violations of the routed cal_ctrl | 0 max | 0 | | OpenROAD flow |
-| setup / hold slack, slow corner, 5% derate | 0 min | 0.136 / 0.364 ns | slow | OpenROAD flow |
-| setup / hold slack, fast corner, 5% derate | 0 min | 0.523 / 0.122 ns | fast | OpenROAD flow |
+| setup / hold slack, slow corner, 5% derate | 0 min | 0.187 / 0.364 ns | slow | OpenROAD flow |
+| setup / hold slack, fast corner, 5% derate | 0 min | 0.556 / 0.123 ns | fast | OpenROAD flow |
 
-The calibrated offset averages +0.01, -0.03 and +0.06 mV at tt, ss_cold and
-ff_hot with a sigma of 0.33, 0.25 and 0.57 mV, and no search ends at 0 or
-63. The raw offset sigma is 4.85, 2.91 and 7.41 mV. The self-bias is
-within 10% of its final current 0.82 us into the ramp at tt, before VDD
-reaches 90%, so the bias row reads 0 us. The trim span is about +-22 mV at
-the cold corners and +-30 mV at the hot ones (doc/crossings.rst).
+No search ends at 0 or 63 in any run. The raw offset reaches 17.9 mV at
+ff_hot. The self-bias is within 10% of its final current before VDD
+reaches 90%, so the bias row reads 0 us. The trim span referred to the
+input is +-25.5 mV at tt, +-19.6 mV at ss_cold and +-32.4 mV at ff_hot,
+against the "about +-40 mV" of the specification, because the step
+follows the constant-gm bias. The substrate row is met with no margin
+(doc/substrate.rst). The bounds on A - B come from a fitting run on other
+seeds (doc/mismatch.rst).
 
 The skewed and crossed corners, run outside CI, are in doc/crossings.rst;
 the drift of the trimmed offset with temperature, also outside CI, is in the
@@ -182,15 +196,17 @@ extracted:
 
 | Bench | Simulated time | CPU time | Budget |
 |---|---|---|---|
-| startup, whole chain from a 1 us supply ramp | 2.35 us | 258 s | 5 min |
-| offset, one sample with the supply settled and noise acting | 1.5 us | 167 s | 3 min |
-| model, block runs, fit and model runs at one corner | | 113 s (the model bench's own count) | |
+| startup, whole chain from a 1 us supply ramp | 2.35 us | 130 s | 5 min |
+| offset, one sample with the supply settled and noise acting | 1.5 us | 150 s (ff_hot) | 3 min |
+| model, block runs, fit and model runs at one corner | | about 50 s | |
 | logic, Icarus testbench and reset test | | about 1 s | |
 | flow, cal_ctrl through OpenROAD on two threads | | 257 s on the clock | |
 
-Most of a whole sign-off run goes into the 30 offset samples. The whole
-of CI (`.ci/run`) on a fresh clone with an empty HOME took 22.5 minutes
-on the clock (1351 s), every configuration ending SIGNOFF PASS.
+Most of a whole sign-off run goes into the 39 offset samples and the
+two re-calibration runs at ff_hot (215 to 370 CPU seconds each). The whole
+of CI (`.ci/run`, signoff on every core) on a fresh clone with an empty
+HOME took 26.0 minutes on the clock (1560 s), every configuration ending
+SIGNOFF PASS.
 
 ## Tools
 
