@@ -129,38 +129,51 @@ Each figure names its run and its source. "Extracted" means that the run
 simulated the sense pair, self-bias, start-up circuit and trim DAC from
 their drawn layouts (capacitance only) and every other block from its
 schematic; "schematic" means every block from its schematic; "model" is the
-Verilog-A model. Unless another run is named, the figures come from one
-whole `signoff run signoff/proberail.toml -j 5` on this machine, which
-ended SIGNOFF PASS, and give the worst value over the corners tt (1.2 V,
-25 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 100 C).
+Verilog-A model. Unless another run is named, the figures come from the
+whole `signoff run` of each configuration in one `.ci/run` on a fresh
+clone on this machine, in which every configuration ended SIGNOFF PASS,
+and give the worst value at each of the corners tt (1.2 V, 25 C), ss_cold
+(ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 100 C). Figures are in pad mode
+unless the row says mux mode.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Midband differential gain, worst code | -10 dB min | -5.70 dB | -6.00 dB | -5.52 dB | extracted |
-| -3 dB bandwidth, worst of codes 0, 32, 63, TAP alone | 2 GHz min | 2.77 GHz | 2.29 GHz | 3.31 GHz | extracted |
-| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 201 uV | 203 uV | 208 uV | extracted |
-| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 199 uV | | | schematic, `signoff run signoff/noise_schematic.toml` |
-| Offset after calibration, range of 10 samples, noise acting | +-1.5 mV | -0.48 to +0.37 mV | -0.37 to +0.41 mV | -0.96 to +0.90 mV | extracted |
-| Output DC level, each pad, codes 0, 32 and 63 | 90 to 250 mV | 149.0 to 162.4 mV | 114.8 to 124.7 mV | 190.6 to 207.8 mV | extracted |
-| Input 1 dB compression, 100 MHz | 120 mV min | 483 mV | 360 mV | 574 mV | extracted |
-| Lowest output at 120 mV peak, 100 MHz | 40 mV min | 99.6 mV | 66.5 mV | 141.1 mV | extracted |
+| Midband differential gain, worst code | -10 dB min | -5.97 dB | -6.22 dB | -5.87 dB | extracted |
+| Midband differential gain, mux mode | -10 dB min | -5.71 dB | -5.83 dB | -5.64 dB | extracted |
+| -3 dB bandwidth, worst of codes 0, 32, 63, TAP alone | 2 GHz min | 2.67 GHz | 2.22 GHz | 3.15 GHz | extracted |
+| -3 dB bandwidth, mux mode | 2 GHz min | 2.68 GHz | 2.23 GHz | 3.16 GHz | extracted |
+| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 204.6 uV | 206.2 uV | 213.0 uV | extracted |
+| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 202.3 uV | 203.5 uV | 211.0 uV | schematic, signoff/noise_schematic.toml |
+| Offset after calibration, range of 10 samples, noise acting | +-1.5 mV | -0.54 to +0.57 mV | -0.56 to +0.64 mV | -1.19 to +0.98 mV | extracted |
+| Offset after calibration, mux mode, 3 samples | +-1.5 mV | +0.12 to +0.31 mV | -0.27 to +0.12 mV | +0.02 to +0.17 mV | extracted |
+| Output DC level, each pad, codes 0, 32 and 63 | 90 to 250 mV | 145.4 to 158.3 mV | 112.5 to 122.2 mV | 184.5 to 201.1 mV | extracted |
+| Output DC level, mux mode | 90 to 250 mV | 148.8 to 162.2 mV | 118.5 to 128.6 mV | 185.7 to 202.7 mV | extracted |
+| Input 1 dB compression, 100 MHz | 120 mV min | 482 mV | 362 mV | 558 mV | extracted |
+| Lowest output at 120 mV peak, 100 MHz | 40 mV min | 97.4 mV | 65.4 mV | 136.9 mV | extracted |
 | Trim step referred to the input | 1.3 mV max | 0.81 mV | 0.62 mV | 1.03 mV | extracted |
+| Trim span referred to the input (about +-40 mV in the specification) | | +-25.5 mV | +-19.6 mV | +-32.4 mV | extracted |
 | Calibration done after VDD at 90% of a 1 us ramp | 2 us max | 1.23 us | 1.23 us | 1.23 us | extracted, logic in Verilator |
 | Self-bias settled within 10% after VDD at 90% | 2 us max | 0 us | 0 us | 0 us | extracted |
-| Gain of a 40 mV TAP step after calibration | -10 dB min | -5.51 dB | -5.78 dB | -5.35 dB | extracted, logic in Verilator |
-| Supply current after calibration | 12 mA max | 8.78 mA | | | extracted |
-| Common-mode rejection at 100 MHz, worst of 10 samples (stretch) | 30 dB | 44.2 dB | 47.3 dB | 42.9 dB | extracted |
-| Model midband gain against the transistors | 0.5 dB max | 0.003 dB | 0.003 dB | 0.003 dB | model and extracted |
+| Gain of a 40 mV TAP step after calibration | -10 dB min | -5.78 dB | -6.00 dB | -5.71 dB | extracted, logic in Verilator |
+| Search codes A and B at start-up, RANGE | RANGE 0 | 31, 32, 0 | 31, 32, 0 | 31, 32, 0 | extracted, logic in Verilator |
+| Supply current after calibration | 12 mA max | 8.62 mA | | | extracted |
+| Supply current after calibration, mux mode | 12 mA max | 8.80 mA | | | extracted |
+| Offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | | | +0.51 mV, +0.51 mV | extracted, logic in Verilator |
+| Comparator noise at its inputs (.noise estimate) | | 87.9 uV | 69.1 uV | 117.6 uV | schematic |
+| Substrate to input, per volt of local substrate, worst code and frequency | | 0.442% | 0.4999% | 0.407% | schematic, signoff/substrate.toml |
+| Common-mode rejection at 100 MHz, worst of 10 samples (stretch) | 30 dB | 42.9 dB | 48.7 dB | 41.4 dB | extracted |
+| Model midband gain against the transistors, both modes | 0.5 dB max | 0.0018 dB | 0.0017 dB | 0.0018 dB | model and extracted |
+| Model bandwidth against the transistors, both modes | | 0.68% | 0.56% | 1.00% | model and extracted |
 | Logic bench failures | 0 | 0 | | | Icarus, cal_ctrl RTL |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, cal_ctrl RTL |
 | Routed cal_ctrl: violations | 0 | 0 | | | OpenROAD flow |
-| Setup and hold slack, slow corner, 5% derate | 0 min | 0.136 / 0.364 ns | | | OpenROAD flow |
-| Setup and hold slack, fast corner, 5% derate | 0 min | 0.523 / 0.122 ns | | | OpenROAD flow |
+| Setup and hold slack, slow corner, 5% derate | 0 min | 0.187 / 0.364 ns | | | OpenROAD flow |
+| Setup and hold slack, fast corner, 5% derate | 0 min | 0.556 / 0.123 ns | | | OpenROAD flow |
 
 The self-bias is within 10% of its final current before VDD reaches 90%,
 so its row reads 0 us. The bandwidth misses the 3 GHz stretch goal at
-tt and ss_cold. The trim span is +-25.5 mV referred to the input at tt,
-+-19.6 mV at ss_cold and +-32.4 mV at ff_hot.
+tt and ss_cold. The trim span is short of the specification's +-40 mV
+because the step follows the constant-gm bias.
 
 ## Offset and mismatch
 
@@ -168,7 +181,10 @@ The offset row of the sign-off run holds 10 mismatch samples at each
 corner (seeds 1 to 10). A longer run outside CI, `make mismatch`, runs the
 same offset bench over 30 samples at each corner with another draw (seeds
 20001 to 20030), drawn blocks extracted, noise acting; its summary
-(scripts/mismatch_summary.tcl) is in doc/mismatch.rst.
+(scripts/mismatch_summary.tcl) is in doc/mismatch.rst. The table below is
+that run of the design before the mux mode, the output path estimate, the
+T-switch and the comparator's noise term; `make mismatch` now runs both
+modes and was not run again.
 
 | Corner | Raw offset sigma | code_a, code_b | RANGE | Calibrated mean | Calibrated sigma | Calibrated worst |
 |---|---|---|---|---|---|---|
@@ -237,23 +253,25 @@ table, or read from the peak-to-peak swing.
 
 model/proberail.va holds a Verilog-A model of the chain (gain, two poles,
 input offset, trim input, white and flicker input noise, and tanh
-compression with a second-order term) and of the comparator. The model
-bench of the sign-off run fits every parameter from runs of the extracted
-chain at each corner (doc/model.rst):
+compression with a second-order term), with a MUX input that selects the
+output stage of each mode, and a model of the comparator. The model bench
+of the sign-off run fits every parameter from block runs at each corner:
+the sense pair with the input switches, DAC and buffer inputs, and one
+buffer into the load of each mode (doc/model.rst). It is then held to the
+whole extracted chain:
 
-| Parameter | tt | ss_cold | ff_hot |
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain | -5.64 dB | -5.94 dB | -5.46 dB |
-| Poles | 2.79 and 38.9 GHz | 2.30 and 36.6 GHz | 3.34 and 36.8 GHz |
-| Trim step | 0.811 mV | 0.624 mV | 1.028 mV |
-| White noise, flicker corner | 4.23 nV/sqrt(Hz), 22.5 MHz | 4.26 nV/sqrt(Hz), 17.2 MHz | 4.36 nV/sqrt(Hz), 29.5 MHz |
-| Input 1 dB point | 481 mV | 368 mV | 571 mV |
-| Second-order term b | -0.251 | -0.240 | -0.240 |
-| Gain error against the transistors | 0.003 dB | 0.003 dB | 0.003 dB |
-| Second-order product, transistors / model | -42.8 / -42.0 dBc | -40.9 / -40.1 dBc | -44.6 / -43.9 dBc |
+| Chain gain, pad / mux | -5.91 / -5.64 dB | -6.16 / -5.78 dB | -5.81 / -5.58 dB |
+| Gain error, worst mode | 0.0018 dB | 0.0017 dB | 0.0018 dB |
+| Bandwidth error, worst mode | 0.68% | 0.56% | 1.00% |
+| Input 1 dB point at 100 MHz, chain / model | 480 / 442 mV | 369 / 335 mV | 556 / 527 mV |
+| Second-order product, chain / model | -43.0 / -42.2 dBc | -41.1 / -40.2 dBc | -44.8 / -44.1 dBc |
 
-The model leaves out the calibration switches, the common-mode response,
-the change of the trim step with code and noise in a transient.
+The model compresses 6 to 9% early, because its 1 dB point comes from the
+DC transfers of the blocks. It leaves out the calibration switches, the
+common-mode response, the termination's own noise, the change of the trim
+step with code and noise in a transient.
 
 ## Calibration logic
 
@@ -261,7 +279,7 @@ cal_ctrl (rtl/cal_ctrl.sv and rtl/cal_ctrl_select.sv) goes through the
 PDK's stock OpenROAD flow at 100 MHz (`make flow`, doc/flow.rst): 439
 cells, 52 of them registers, on a 140.16 x 137.34 um block, routed with no
 violation, with the slack given above. Its self-checking testbench in
-Icarus runs 118 cases around a behavioural chain that takes the gain, step
+Icarus runs 122 cases around a behavioural chain that takes the gain, step
 and comparator offset of the Verilog-A model, and the reset test samples
 every output 257 times (benches/logic/). `make recal` runs a
 re-calibration request and the override on the extracted chain at the
@@ -289,7 +307,7 @@ records of `make model-records`.
 
 | Block | Size | Picture |
 |---|---|---|
-| sense_pair | 28.9 x 31.8 um | ![sense_pair](layout/sense_pair.png) |
+| sense_pair | 30.2 x 32.4 um | ![sense_pair](layout/sense_pair.png) |
 | self_bias | 39.5 x 15.4 um | ![self_bias](layout/self_bias.png) |
 | startup | 21.3 x 5.2 um | ![startup](layout/startup.png) |
 | trim_dac | 41.6 x 28.2 um | ![trim_dac](layout/trim_dac.png) |
@@ -302,9 +320,16 @@ figures come from their schematics with estimated wire loads.
 
 ## Limits of this data
 
-- Noise figures are .noise estimates; ngspice's devices are silent in
-  transient, so the offset bench adds one seeded current at one pad sized
-  from .noise. The comparator's own noise is not included.
-- The pad level at sf, 1.08 V, -20 C reads 90.5 mV, and 4 of 10 mismatch
-  samples fall under 90 mV there (doc/crossings.rst).
-- The bandwidth misses the 2.4 GHz design aim at ss_cold (2.29 GHz).
+- Noise figures are .noise estimates. ngspice's devices are silent in
+  transient, so the offset and recal benches add one seeded current at one
+  pad, sized from .noise of the chain and of a comparator held in its
+  integration phase.
+- The pad-mode level at sf, 1.08 V, -20 C reads 88.8 mV with the output
+  path estimate, under the 90 mV of the specification; mux mode reads
+  90.8 mV there (doc/crossings.rst).
+- The bandwidth misses the 2.4 GHz design aim at ss_cold (2.22 GHz).
+- The substrate figure comes from the schematic netlists with every body on
+  one node, through a stated estimate, and is met with no margin
+  (doc/substrate.rst).
+- The logic's flow figures (cells, area) are from the last `make flow`
+  before the mux_mode input; its slack above is from the sign-off run.
