@@ -331,5 +331,7 @@ figures come from their schematics with estimated wire loads.
 - The substrate figure comes from the schematic netlists with every body on
   one node, through a stated estimate, and is met with no margin
   (doc/substrate.rst).
-- The logic's flow figures (cells, area) are from the last `make flow`
-  before the mux_mode input; its slack above is from the sign-off run.
+- The cell count of cal_ctrl above (439) is from the flow before the
+  mux_mode input. The flow with it synthesised 415 cells before placement,
+  52 of them registers (`make flow`, synth_stat), and its routed count was
+  not read. The slack above is from the sign-off run.
