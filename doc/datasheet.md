@@ -290,8 +290,10 @@ and the code after the request was within one step of the first
 ## Curves
 
 The PNGs are written by scripts/datasheet_plots.tcl (`make datasheet-png`)
-from the data files of the whole sign-off run named above and from the
-records of `make model-records`.
+from the data files of a whole sign-off run and from the records of `make
+model-records`. The committed ones come from the run before the mux mode,
+the output path estimate and the T-switch, and were not drawn again; the
+gain curve at ss_cold sat at 2.29 GHz then, against 2.22 GHz now.
 
 | Curve | Source |
 |---|---|
