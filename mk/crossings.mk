@@ -10,3 +10,11 @@ crossings: netlists logic layout
 .PHONY: drift
 drift: netlists layout
 	signoff run sweeps/drift.toml --only spec
+
+# LEVEL WINDOW AT THE SKEW CROSSINGS
+# The dc bench over 30 mismatch samples at sf, 1.08 V, -20 C and at fs,
+# 1.32 V, 100 C with the passives at bcs, in both output modes.
+.PHONY: level-window
+level-window: netlists layout
+	signoff sim sweeps/crossings.toml dc --corner sf_cold,fs_hot_rbcs --samples 30 -j 2 --out build/level_window
+	signoff sim sweeps/crossings.toml dc --corner sf_cold,fs_hot_rbcs --samples 30 --at mux=1 -j 2 --out build/level_window_mux
