@@ -18,6 +18,11 @@ xbufr VDD VSS S2 OUTR_B TERM out_buffer
 * wire. In pad mode the pad current crosses it and lowers the level at the
 * pin; the termination sits on the buffer side, so in mux mode it carries
 * no current.
+* The path is sized for twice the 7.3 mA that a follower carries with the
+* probe left on in mux mode at fs, 1.32 V, 100 C: at least 49 contacts and
+* 37 Via1 on the follower's source, and a TopMetal1 route 4 um wide (60 mA).
+* At TopMetal1's worst 21 mohm/sq, 26 mohm/sq at 100 C, the 1.5 ohm of wire
+* allows about 57 squares, 230 um of that route.
 xrpath_t OUTT_B OUTT Rparasitic R=2
 xrpath_r OUTR_B OUTR Rparasitic R=2
 
