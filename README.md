@@ -31,83 +31,6 @@ comparator reads the two pad outputs through a swap crossbar, and cal_ctrl
 runs one search with the inputs straight and one with them swapped, then
 applies the rounded mean of the two codes.
 
-## Pins
-
-The analog block (spice/proberail.spice) and its calibration logic
-(rtl/cal_ctrl.sv) are delivered together. The table gives the pins of the
-pair as the chip sees them; D[5:0], CAL, SWAP, CMP_EN and DEC join the two
-inside the IP through kit buffer cells, and mux_mode drives both cal_ctrl
-and the analog block's MUX pin.
-
-| Pin | Dir | Level | Timing and use |
-|---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V | Quiet analog supply and ground. |
-| TAP | in | -120 to +120 mV about REF | Sensed ground tap, DC coupled, driven through 25 ohm in the benches. |
-| REF | in | near VSS | Quiet reference. |
-| OUTT, OUTR | out | 90 to 250 mV DC | Into a 50 ohm pad each. The signal is OUTT - OUTR, about half of TAP - REF. |
-| clk | in | 1.2 V CMOS | 100 MHz, 50% duty. The comparator evaluates while clk is low. |
-| rst_n | in | active low | Held low until VDD is valid, then released; asserts asynchronously. |
-| recal | in | rising edge | Re-calibration request, through two synchronizer stages; held high for two cycles at least. |
-| mux_mode | in | high: mux mode | Output mode, through two synchronizer stages. Low with the 50 ohm probe on the pads, high when only the chip's analog mux reads them. Either edge starts a new calibration. |
-| override_en | in | active high | Code override, through two synchronizer stages. |
-| override_code[5:0] | in | binary | Code applied while the override is on; stable before override_en rises. |
-| done | out | active high | A calibrated (or overriding) code is applied and TAP is connected. |
-| range | out | active high | A search ended at 0 or 63: the offset may lie outside the trim span. |
-| code_a[5:0], code_b[5:0] | out | binary | Results of the two searches, for readout. |
-
-After reset is released, done rises on the 118th rising edge of clk
-(1.18 us at 100 MHz). A rising edge of recal while done is high starts a
-new calibration: done falls on the third edge, cal disconnects TAP, and
-done rises again 58 cycles later. While override_en is high and no
-calibration runs, the DAC takes override_code; when it falls the
-calibrated code returns. The sequence, cycle by cycle, is in
-doc/cal_ctrl.md, and the datasheet (doc/datasheet.md) gives the
-re-calibration rule.
-
-## Output modes
-
-The output followers have no bias of their own: the load on each output
-sets their current. In pad mode a 50 ohm probe on each pad is that load. In
-mux mode the pads are left open, the chip's analog mux reads the outputs,
-and MUX switches in an on-chip termination on each output (rppd in series
-with an NMOS switch, about 50 ohm in all at tt), so level, gain,
-bandwidth, supply current and the comparator's input conditions stay those
-of pad mode.
-
-| Mode | mux_mode | Load on each output | Level at tt, code 32 |
-|---|---|---|---|
-| pad | low | pad, ESD and 50 ohm probe | 152 mV |
-| mux | high | pad, ESD, 30 fF of mux, termination | 156 mV |
-
-The integrator must keep mux_mode low whenever a probe is on the pads and
-high whenever it is not. In mux mode with a probe attached each output sees
-about 25 ohm, and in pad mode with the pads open the followers run at
-leakage and the outputs rise to about 0.5 V. A code found in one mode is
-off in the other, so either edge of mux_mode starts a new calibration, and
-the probe must be in its final state when mux_mode changes. A 2 ohm
-estimate of the output path (follower source straps, vias and the wire to
-the pin) sits between each buffer and its pin in spice/proberail.spice. In
-pad mode the probe current crosses it, and in mux mode the termination sits
-on the buffer side of it.
-
-## Layout of the repository
-
-| Path | Contents |
-|---|---|
-| xschem/ | leaf cells: input_switches, sense_pair, self_bias, startup, trim_dac, out_buffer, swap_switches, comparator |
-| spice/proberail.spice | hand-written top level with kit standard cells on every logic input and on DEC, and the wire and n-well estimates that no drawn block holds |
-| layout/ | one Magic script for each drawn block: sense_pair, self_bias, startup, trim_dac |
-| rtl/ | cal_ctrl, its late decision select, and its two-vector wrapper for Verilator and d_cosim |
-| model/ | Verilog-A model of the chain and of the comparator (doc/model.rst) |
-| flow/ | cal_ctrl through the PDK's stock OpenROAD flow (doc/flow.rst) |
-| spice/cal_ctrl_cosim.spice | cal_ctrl as a d_cosim instance with its bridges |
-| benches/ | ngspice testbenches, one per figure group; the model bench (benches/model/) and the Icarus testbench and reset test of cal_ctrl (benches/logic/) |
-| scripts/ | the merged extraction of a drawn block (Magic), the layout pictures (KLayout), the datasheet's curves (gnuplot) and the summary of the longer mismatch run |
-| signoff/ | sign-off configurations, the locked limits and the pending list |
-| sweeps/ | runs outside CI: crossings of the specification's ranges, drift of the trimmed offset, re-calibration and override on the transistors, model records |
-| tests/ | own tests and planted faults |
-| doc/ | datasheet, design review, calibration logic, model, flow, drawn blocks, crossings, mismatch, and notes on design failures |
-
 ## Results
 
 Figures from the whole `signoff run` of each configuration in one `.ci/run`
@@ -207,6 +130,83 @@ two re-calibration runs at ff_hot (215 to 370 CPU seconds each). The whole
 of CI (`.ci/run`, signoff on every core) on a fresh clone with an empty
 HOME took 26.0 minutes on the clock (1560 s), every configuration ending
 SIGNOFF PASS.
+
+## Pins
+
+The analog block (spice/proberail.spice) and its calibration logic
+(rtl/cal_ctrl.sv) are delivered together. The table gives the pins of the
+pair as the chip sees them; D[5:0], CAL, SWAP, CMP_EN and DEC join the two
+inside the IP through kit buffer cells, and mux_mode drives both cal_ctrl
+and the analog block's MUX pin.
+
+| Pin | Dir | Level | Timing and use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | Quiet analog supply and ground. |
+| TAP | in | -120 to +120 mV about REF | Sensed ground tap, DC coupled, driven through 25 ohm in the benches. |
+| REF | in | near VSS | Quiet reference. |
+| OUTT, OUTR | out | 90 to 250 mV DC | Into a 50 ohm pad each. The signal is OUTT - OUTR, about half of TAP - REF. |
+| clk | in | 1.2 V CMOS | 100 MHz, 50% duty. The comparator evaluates while clk is low. |
+| rst_n | in | active low | Held low until VDD is valid, then released; asserts asynchronously. |
+| recal | in | rising edge | Re-calibration request, through two synchronizer stages; held high for two cycles at least. |
+| mux_mode | in | high: mux mode | Output mode, through two synchronizer stages. Low with the 50 ohm probe on the pads, high when only the chip's analog mux reads them. Either edge starts a new calibration. |
+| override_en | in | active high | Code override, through two synchronizer stages. |
+| override_code[5:0] | in | binary | Code applied while the override is on; stable before override_en rises. |
+| done | out | active high | A calibrated (or overriding) code is applied and TAP is connected. |
+| range | out | active high | A search ended at 0 or 63: the offset may lie outside the trim span. |
+| code_a[5:0], code_b[5:0] | out | binary | Results of the two searches, for readout. |
+
+After reset is released, done rises on the 118th rising edge of clk
+(1.18 us at 100 MHz). A rising edge of recal while done is high starts a
+new calibration: done falls on the third edge, cal disconnects TAP, and
+done rises again 58 cycles later. While override_en is high and no
+calibration runs, the DAC takes override_code; when it falls the
+calibrated code returns. The sequence, cycle by cycle, is in
+doc/cal_ctrl.md, and the datasheet (doc/datasheet.md) gives the
+re-calibration rule.
+
+## Output modes
+
+The output followers have no bias of their own: the load on each output
+sets their current. In pad mode a 50 ohm probe on each pad is that load. In
+mux mode the pads are left open, the chip's analog mux reads the outputs,
+and MUX switches in an on-chip termination on each output (rppd in series
+with an NMOS switch, about 50 ohm in all at tt), so level, gain,
+bandwidth, supply current and the comparator's input conditions stay those
+of pad mode.
+
+| Mode | mux_mode | Load on each output | Level at tt, code 32 |
+|---|---|---|---|
+| pad | low | pad, ESD and 50 ohm probe | 152 mV |
+| mux | high | pad, ESD, 30 fF of mux, termination | 156 mV |
+
+The integrator must keep mux_mode low whenever a probe is on the pads and
+high whenever it is not. In mux mode with a probe attached each output sees
+about 25 ohm, and in pad mode with the pads open the followers run at
+leakage and the outputs rise to about 0.5 V. A code found in one mode is
+off in the other, so either edge of mux_mode starts a new calibration, and
+the probe must be in its final state when mux_mode changes. A 2 ohm
+estimate of the output path (follower source straps, vias and the wire to
+the pin) sits between each buffer and its pin in spice/proberail.spice. In
+pad mode the probe current crosses it, and in mux mode the termination sits
+on the buffer side of it.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells: input_switches, sense_pair, self_bias, startup, trim_dac, out_buffer, swap_switches, comparator |
+| spice/proberail.spice | hand-written top level with kit standard cells on every logic input and on DEC, and the wire and n-well estimates that no drawn block holds |
+| layout/ | one Magic script for each drawn block: sense_pair, self_bias, startup, trim_dac |
+| rtl/ | cal_ctrl, its late decision select, and its two-vector wrapper for Verilator and d_cosim |
+| model/ | Verilog-A model of the chain and of the comparator (doc/model.rst) |
+| flow/ | cal_ctrl through the PDK's stock OpenROAD flow (doc/flow.rst) |
+| spice/cal_ctrl_cosim.spice | cal_ctrl as a d_cosim instance with its bridges |
+| benches/ | ngspice testbenches, one per figure group; the model bench (benches/model/) and the Icarus testbench and reset test of cal_ctrl (benches/logic/) |
+| scripts/ | the merged extraction of a drawn block (Magic), the layout pictures (KLayout), the datasheet's curves (gnuplot) and the summary of the longer mismatch run |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | runs outside CI: crossings of the specification's ranges, drift of the trimmed offset, re-calibration and override on the transistors, model records |
+| tests/ | own tests and planted faults |
+| doc/ | datasheet, design review, calibration logic, model, flow, drawn blocks, crossings, mismatch, and notes on design failures |
 
 ## Tools
 
