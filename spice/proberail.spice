@@ -6,7 +6,7 @@ xbias VDD VSS VBP NB self_bias
 xstart VDD VSS VBP NB startup
 
 * SENSING CHAIN
-xin VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 input_switches
+xin VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 REFON_B1 REFSH_B1 input_switches
 xpair VDD VSS G1 G2 VBP S1 S2 sense_pair
 xdac VDD VSS VBP D5_B D4_B D3_B D2_B D1_B D0_B DB5 DB4 DB3 DB2 DB1 DB0 SHIFT_B SWAP_B S1 S2 trim_dac
 xbuft VDD VSS S1 OUTT_B TERM out_buffer
@@ -43,6 +43,12 @@ xid0 DB0 D0 VDD VSS sg13g2_inv_1
 xbcal CAL_B1 CAL VDD VSS sg13g2_buf_1
 xical CALB_B1 CAL VDD VSS sg13g2_inv_1
 
+* The always-on reference copy of the T-switch takes its gates from the same
+* kinds of cell as the tap side, on the same supply, so supply ripple and the
+* substrate reach G1 and G2 alike. Gates on the rails let the ripple through.
+xbref REFSH_B1 VSS VDD VSS sg13g2_buf_1
+xiref REFON_B1 VSS VDD VSS sg13g2_inv_1
+
 * The crossbar connects the comparator only while CMP_EN is high, so after
 * calibration the pads carry no comparator input load.
 xicmp CMP_ENB CMP_EN VDD VSS sg13g2_inv_1
@@ -69,6 +75,8 @@ xbterm TERM MUX VDD VSS sg13g2_buf_2
 * Wires between blocks, which no drawn block holds
 xcwire_cal CAL_B1 VSS cparasitic C=15f
 xcwire_calb CALB_B1 VSS cparasitic C=15f
+xcwire_refsh REFSH_B1 VSS cparasitic C=15f
+xcwire_refon REFON_B1 VSS cparasitic C=15f
 xcwire_clk CMP_CLK VSS cparasitic C=10f
 xcwire_cmpp CMPP VSS cparasitic C=10f
 xcwire_cmpn CMPN VSS cparasitic C=10f

@@ -47,7 +47,7 @@ rref REF_S REF 25
 # and both buffers into their loads, with the top level's estimates on
 # those nets. Pad mode gives the sense stage; mux mode only its supply
 # current.
-set sense_nets {VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 VBP NB S1 S2 OUTT_B OUTR_B OUTT OUTR TERM}
+set sense_nets {VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 REFON_B1 REFSH_B1 VBP NB S1 S2 OUTT_B OUTR_B OUTT OUTR TERM}
 set sense_estimates [join [top_level_estimates $top_level $sense_nets] \n]
 foreach mode $modes {
     set body ".param mux=[dict get $mux_value $mode]\n$sense_estimates\n$tap_sources"

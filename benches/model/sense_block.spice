@@ -34,13 +34,15 @@ xbd0 D0_B D0 VDD VSS sg13g2_buf_1
 xid0 DB0 D0 VDD VSS sg13g2_inv_1
 xbcal CAL_B1 CAL VDD VSS sg13g2_buf_1
 xical CALB_B1 CAL VDD VSS sg13g2_inv_1
+xbref REFSH_B1 VSS VDD VSS sg13g2_buf_1
+xiref REFON_B1 VSS VDD VSS sg13g2_inv_1
 xishift SHIFT_B SWAP_B VDD VSS sg13g2_inv_1
 xbterm TERM MUX VDD VSS sg13g2_buf_2
 
 * BLOCKS
 xbias VDD VSS VBP NB self_bias
 xstart VDD VSS VBP NB startup
-xin VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 input_switches
+xin VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 REFON_B1 REFSH_B1 input_switches
 xpair VDD VSS G1 G2 VBP S1 S2 sense_pair
 xdac VDD VSS VBP D5_B D4_B D3_B D2_B D1_B D0_B DB5 DB4 DB3 DB2 DB1 DB0 SHIFT_B SWAP_B S1 S2 trim_dac
 xbuft VDD VSS S1 OUTT_B TERM out_buffer
