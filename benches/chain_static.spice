@@ -3,7 +3,7 @@
 .include $ROOT/benches/pad_load.spice
 
 * SUPPLY
-vsup VDD 0 {vdd}
+vsup VDD 0 dc {vdd} ac 0
 vgnd VSS 0 0
 
 * CONTROLS AT CODE 32, CALIBRATION OFF
