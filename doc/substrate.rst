@@ -48,7 +48,12 @@ A wire estimate (``cparasitic`` to VSS) stands for the capacitance of a wire
 to the substrate under it, so it is moved too. The pad loads, the sources
 and the substrate network of the bench are not rewritten.
 
-The bench runs in pad mode (``mux`` = 0) at codes 0, 32 and 63. At each code
+The bench runs in pad mode (``mux`` = 0) and in mux mode (``mux`` = 1) at
+codes 0, 32 and 63. ``benches/pad_load.spice`` defines ``mux`` = 0 for the
+deck benches, and in a command bench that definition follows signoff's
+header and wins over it. The bench therefore repeats the header's
+``.param`` lines after its own text, so the mode comes from signoff alone.
+At each code
 and at 100 MHz and 1 GHz it runs two small-signal analyses: TAP alone
 through its 25 ohm source, for the chain gain at that frequency, and then
 the driven substrate alone. It prints three figures for each point:
@@ -216,8 +221,9 @@ substrate through the estimate, the worst differential figure is 0.099%
 (ff_hot, code 0, 100 MHz) and the worst common mode 3.36% (ff_hot,
 100 MHz).
 
-The row ``substrate_input`` of ``signoff/substrate.toml`` holds
-``input_pct`` to at most 0.5% at every corner, code and frequency.
+The rows ``substrate_input`` (pad mode) and ``substrate_input_mux`` of
+``signoff/substrate.toml`` hold ``input_pct`` to at most 0.5% at every
+corner, code and frequency.
 
 Paths one at a time
 ~~~~~~~~~~~~~~~~~~~
@@ -267,11 +273,10 @@ substrate path.
 What was not run
 ----------------
 
-- The mux mode (``mux`` = 1), in which the pad is open and the outputs see
-  the 50 ohm termination.
 - The extracted netlists. The ring of the sense pair enters only through
   the tap resistance of the estimate.
-- Mismatch, and the skewed and crossed corners.
+- Mismatch, and the crossings other than sf, 1.08 V, -20 C and fs, 1.32 V,
+  100 C.
 
 PDK and tool notes
 ------------------
@@ -320,3 +325,58 @@ at ff_hot, so the row holds with no margin. Common mode at the pads reached
 6.0% of the local swing at ss_cold. We have not found what sets the rest of
 the rise from 0.342%; a wider study of the input network against the
 substrate is listed in signoff/pending (substrate_margin).
+
+With both gate pairs driven
+---------------------------
+
+The reference copy of the T-switch kept its gates on the rails while the
+tap side's gates were driven by kit cells with their wire estimates. The
+cells' bodies and the wires reach the substrate, so the substrate moved G1
+and not G2. The reference copy now takes its series gates from a kit
+inverter (``REFON_B1``) and its shunt gate from a kit buffer
+(``REFSH_B1``), each with the same 15 fF wire estimate as ``CAL_B1`` and
+``CALB_B1``. The bench moves the bodies and wire estimates of both pairs of
+cells.
+
+``signoff run signoff/substrate.toml --only spec`` (tt, ss_cold, ff_hot)
+and ``make substrate-crossings`` (sf, 1.08 V, -20 C and fs, 1.32 V,
+100 C with the passives at bcs), schematic netlists, worst ``input_pct``
+over codes and frequencies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad mode
+     - Mux mode
+     - Where
+   * - tt
+     - 0.321
+     - 0.294
+     - code 63, 1 GHz
+   * - ss_cold
+     - 0.329
+     - 0.312
+     - code 63, 1 GHz
+   * - ff_hot
+     - 0.325
+     - 0.295
+     - code 63, 1 GHz
+   * - sf_cold
+     - 0.345
+     - 0.303
+     - code 63, 1 GHz
+   * - fs_hot
+     - 0.312
+     - 0.288
+     - code 63, 1 GHz
+
+The worst is 0.345% at sf, 1.08 V, -20 C in pad mode, where the same
+bench read 0.512% before the change, and 0.312% at ss_cold in mux mode.
+Both modes now peak at code 63 and 1 GHz. At code 32 every corner reads
+0.011 to 0.012% at 100 MHz and 0.109 to 0.120% at 1 GHz in both modes.
+Common mode at the pads stays at 3.9 to 6.0% of the local swing. The two
+modes differ by up to 0.04% at the end codes.
+
+The n-well slip of the planted fault ``substrate_well`` still reads 1.23%
+(ss_cold, pad mode).

@@ -10,3 +10,10 @@ crossings: netlists logic layout
 .PHONY: drift
 drift: netlists layout
 	signoff run sweeps/drift.toml --only spec
+
+# SUBSTRATE COUPLING AT THE CROSSINGS OUTSIDE CI
+# sf, 1.08 V, -20 C and fs, 1.32 V, 100 C with passives at bcs, pad and mux
+# modes, two at a time; the table lands in build/signoff/substrate_crossings/.
+.PHONY: substrate-crossings
+substrate-crossings: netlists model
+	signoff run sweeps/substrate_crossings.toml --only spec -j 2

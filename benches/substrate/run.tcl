@@ -40,9 +40,20 @@ foreach kind $required {
     }
 }
 
+# PARAMETERS OF THE RUN
+# The pad load defines its own mux, which would win over the header's, so
+# the header's parameters are stated again after the bench's text.
+set handle [open $header]
+set parameters [lsearch -all -inline -regexp [logicalLines [read $handle]] {^\s*\.param\s}]
+close $handle
+if {[llength $parameters] == 0} {
+    error "substrate bench: $header defines no parameter"
+}
+
 # RUN
 set folder [file join $work substrate]
 set deck "proberail substrate coupling at $corner, schematic netlists\n.include $header\n$rewritten\n"
+append deck "[join $parameters \n]\n"
 append deck [inline_file $root [file join $root benches substrate substrate.spice]]
 run_deck $folder $deck
 
