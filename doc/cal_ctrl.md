@@ -214,3 +214,30 @@ change, with the chain's share only, and the T-switch gave the same 0.513 mV wit
 noise size. With the single switch the tone shifted the gates by 0.375 mV, about a third
 of a step at ff_hot, and the code of this run did not move. One run takes
 215 to 370 CPU seconds at ff_hot on this machine, the upper figure with every core busy.
+
+The offset after a re-calibration moves only when a code moves, so these rows pass a
+weak shunt. The gate_shift bench judges the gates themselves. It holds the chain at
+code 32 with cal high and no logic, and averages G1 - G2 from 100 to 400 ns in three
+cases: TAP at -0.3 V, a 250 mV 1 GHz tone on TAP, and both. The row gate_shift bounds
+each case to +-0.15 mV at every corner, the part of the offset row's 1.5 mV that the
+residual budget (one step, DNL and search asymmetry, 1.35 mV) leaves free. The planted
+fault tap_shunt_gate is aimed at it. `signoff sim signoff/proberail.toml gate_shift`,
+without mismatch (sense pair, self-bias, start-up and trim DAC extracted, every other
+block from its schematic), in uV:
+
+| Shunt | Corner | -0.3 V | 250 mV at 1 GHz | Both |
+|---|---|---|---|---|
+| 8 um (as built) | tt | 0.02 | 0.11 | -2.2 |
+| 8 um (as built) | ss_cold | 0.004 | 0.32 | -1.3 |
+| 8 um (as built) | ff_hot | -1.3 | 0.14 | -36.4 |
+| 0.8 um | tt | 0.01 | 0.11 | -164 |
+| 0.8 um | ss_cold | 0.004 | 0.27 | -2.5 |
+| 0.8 um | ff_hot | -36.3 | -0.31 | -13790 |
+| gate on VSS (tap_shunt_gate) | tt | -329 | -6.3 | -9970 |
+| gate on VSS (tap_shunt_gate) | ss_cold | -9.3 | 0.31 | -3095 |
+| gate on VSS (tap_shunt_gate) | ff_hot | -5866 | -211 | -28380 |
+
+The gates settle within 50 ns of the start. At ff_hot with both, the mean from 50 to
+100 ns, 100 to 250 ns and 250 to 400 ns reads -35.3, -36.3 and -36.2 uV. A shunt of a
+tenth of the width fails the row at tt and ff_hot, and the worst case of the built
+switch (ff_hot, both) uses a quarter of the budget.
