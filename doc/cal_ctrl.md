@@ -230,9 +230,9 @@ block from its schematic), in uV:
 | 8 um (as built) | tt | 0.02 | 0.11 | -2.2 |
 | 8 um (as built) | ss_cold | 0.004 | 0.32 | -1.3 |
 | 8 um (as built) | ff_hot | -1.3 | 0.14 | -36.4 |
-| 0.8 um | tt | 0.01 | 0.11 | -164 |
-| 0.8 um | ss_cold | 0.004 | 0.27 | -2.5 |
-| 0.8 um | ff_hot | -36.3 | -0.31 | -13790 |
+| 0.8 um, one finger | tt | 0.01 | 0.11 | -164 |
+| 0.8 um, one finger | ss_cold | 0.004 | 0.27 | -2.5 |
+| 0.8 um, one finger | ff_hot | -36.3 | -0.31 | -13790 |
 | gate on VSS (tap_shunt_gate) | tt | -329 | -6.3 | -9970 |
 | gate on VSS (tap_shunt_gate) | ss_cold | -9.3 | 0.31 | -3095 |
 | gate on VSS (tap_shunt_gate) | ff_hot | -5866 | -211 | -28380 |
