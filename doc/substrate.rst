@@ -36,7 +36,7 @@ folder. At tt the run moved these terminals:
    * - out_buffer
      - MB and MT bodies, body of the termination resistor RT, the output wire estimate
    * - top level
-     - both n-well estimates on S1 and S2 (``ddnwpsub``), nine wire estimates
+     - both n-well estimates on S1 and S2 (``ddnwpsub``), eleven wire estimates
    * - input_switches, swap_switches, self_bias, startup
      - every NMOS body, the body of R1, the wire estimates on G1 and G2
    * - comparator
