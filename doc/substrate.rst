@@ -376,7 +376,9 @@ bench read 0.512% before the change, and 0.312% at ss_cold in mux mode.
 Both modes now peak at code 63 and 1 GHz. At code 32 every corner reads
 0.011 to 0.012% at 100 MHz and 0.109 to 0.120% at 1 GHz in both modes.
 Common mode at the pads stays at 3.9 to 6.0% of the local swing. The two
-modes differ by up to 0.04% at the end codes.
+modes differ by up to 0.04% at the end codes. Before the bench repeated the
+header's parameters, its mux run at sf, 1.08 V, -20 C gave the pad run's
+figures to the last digit.
 
 The n-well slip of the planted fault ``substrate_well`` still reads 1.23%
 (ss_cold, pad mode).
