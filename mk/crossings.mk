@@ -18,3 +18,10 @@ drift: netlists layout
 level-window: netlists layout
 	signoff sim sweeps/crossings.toml dc --corner sf_cold,fs_hot_rbcs --samples 30 -j 2 --out build/level_window
 	signoff sim sweeps/crossings.toml dc --corner sf_cold,fs_hot_rbcs --samples 30 --at mux=1 -j 2 --out build/level_window_mux
+
+# SUBSTRATE COUPLING AT THE CROSSINGS OUTSIDE CI
+# sf, 1.08 V, -20 C and fs, 1.32 V, 100 C with passives at bcs, pad and mux
+# modes, two at a time; the table lands in build/signoff/substrate_crossings/.
+.PHONY: substrate-crossings
+substrate-crossings: netlists model
+	signoff run sweeps/substrate_crossings.toml --only spec -j 2
