@@ -51,38 +51,60 @@ proc strips {x offsets y0 y1} {
 set pmos [dict merge [sg13g2::sg13_lv_pmos_defaults] {viasrc 0 viadrn 0 viagate 0}]
 
 # FOLLOWER ROW: D A B B A D
-# Each half of M1 (A) and M2 (B) has five 4 um fingers in its own n-well, tied by
-# a tap under it to its own source. Strips alternate VSS, source, from the left.
+# Each half of M1 (A) and M2 (B) has five fingers in its own n-well, tied by a tap
+# under it to its own source. Strips alternate VSS, source, from the left.
 # Neighbouring wells are on different nets and sit 1.8 um apart, the NW.b1 minimum.
-set half [dict merge $pmos {w 4 l 0.13 nf 5 botc 0}]
-set follower_dummy [dict merge $pmos {w 4 l 0.13 nf 2 botc 0}]
-set drains {-1.275 -0.255 0.765}
-set sources {-0.765 0.255 1.275}
+# The fingers keep their top edge at 2 um and grow downwards, so everything above
+# the row stays where it is and only the well foot, its tap and the ring move.
+set finger_w 4.92
+set finger_l 0.16
+set pitch [expr {$finger_l + 0.38}]
+set drop [expr {$finger_w - 4}]
+set centre [expr {2 - $finger_w / 2.0}]
+set foot [expr {$finger_w / 2.0 + 0.405}]
+set bottom [expr {-3.36 - $drop}]
+set half_well [expr {(5 * $pitch + 0.92) / 2}]
+set dummy_well [expr {(2 * $pitch + 0.92) / 2}]
+set spacing [expr {2 * $half_well + 1.8}]
+set halves [list [expr {-1.5 * $spacing}] [expr {-0.5 * $spacing}] \
+    [expr {0.5 * $spacing}] [expr {1.5 * $spacing}]]
+set dummy_x [expr {1.5 * $spacing + $half_well + 1.8 + $dummy_well}]
+set row_edge [expr {$dummy_x + $dummy_well}]
+
+set half [dict merge $pmos [list w $finger_w l $finger_l nf 5 botc 0]]
+set follower_dummy [dict merge $pmos [list w $finger_w l $finger_l nf 2 botc 0]]
+set drains [list [expr {-2.5 * $pitch}] [expr {-0.5 * $pitch}] [expr {1.5 * $pitch}]]
+set sources [list [expr {-1.5 * $pitch}] [expr {0.5 * $pitch}] [expr {2.5 * $pitch}]]
+
+# tap rows of the wells
+set tap0 [expr {$bottom + 0.31}]
+set tap1 [expr {$bottom + 0.61}]
 
 # VSS bar across the row, doubled on metal4 for the 2.6 mA of both sides
-rect metal3 -13.2 -2.0 13.2 -0.3
-rect metal4 -13.2 -2.0 13.2 -0.3
-via via3 -13.05 -1.85 13.05 -0.45
+set bar [expr {$row_edge - 0.18}]
+rect metal3 -$bar -2.0 $bar -0.3
+rect metal4 -$bar -2.0 $bar -0.3
+via via3 [expr {0.15 - $bar}] -1.85 [expr {$bar - 0.15}] -0.45
 
 set i 0
-foreach side {A B B A} x {-7.905 -2.635 2.635 7.905} {
-    place h$i $half $x 0 2.405
-    rect nwell [expr {$x - 1.735}] -3.36 [expr {$x + 1.735}] 2.215
-    tap [expr {$x - 1.425}] -3.05 [expr {$x + 1.425}] -2.75
+foreach side {A B B A} x $halves {
+    place h$i $half $x $centre $foot
+    rect nwell [expr {$x - $half_well}] $bottom [expr {$x + $half_well}] 2.215
+    tap [expr {$x - $half_well + 0.31}] $tap0 [expr {$x + $half_well - 0.31}] $tap1
     foreach offset $sources {
         set xs [expr {$x + $offset}]
-        rect metal1 [expr {$xs - 0.15}] -3.05 [expr {$xs + 0.15}] -2.0
+        rect metal1 [expr {$xs - 0.15}] $tap0 [expr {$xs + 0.15}] [expr {-2.0 - $drop}]
     }
     strips $x $drains -1.9 -0.4
 
     # source bar of the half, with the strap up to the current sources
-    rect metal3 [expr {$x - 0.95}] 0.1 [expr {$x + 1.45}] 1.75
+    rect metal3 [expr {$x - 1.5 * $pitch - 0.185}] 0.1 [expr {$x + 2.5 * $pitch + 0.175}] 1.75
     strips $x $sources 0.2 1.7
     rect metal4 [expr {$x - 0.75}] 0.1 [expr {$x + 0.75}] 20.7
     via via3 [expr {$x - 0.6}] 0.25 [expr {$x + 0.6}] 1.6
 
     # gate bar and its stub up to G1 or G2
-    rect metal1 [expr {$x - 1.15}] 2.045 [expr {$x + 1.15}] 2.4
+    rect metal1 [expr {$x - 2 * $pitch - 0.13}] 2.045 [expr {$x + 2 * $pitch + 0.13}] 2.4
     set line [expr {$side eq "A" ? 2.9 : 3.6}]
     rect metal1 [expr {$x - 0.15}] 2.4 [expr {$x + 0.15}] [expr {$line + 0.3}]
     via via1 [expr {$x - 0.1}] [expr {$line - 0.1}] [expr {$x + 0.1}] [expr {$line + 0.1}]
@@ -90,32 +112,40 @@ foreach side {A B B A} x {-7.905 -2.635 2.635 7.905} {
 }
 
 # dummies at the row ends, every terminal and the well on VSS
-foreach x {-12.41 12.41} name {d0 d1} {
-    place $name $follower_dummy $x 0 2.405
-    rect nwell [expr {$x - 0.97}] -3.36 [expr {$x + 0.97}] 2.215
-    tap [expr {$x - 0.66}] -3.05 [expr {$x + 0.66}] -2.75
-    foreach offset {-0.51 0 0.51} {
+set dummy_strips [list -$pitch 0 $pitch]
+foreach x [list -$dummy_x $dummy_x] name {d0 d1} {
+    place $name $follower_dummy $x $centre $foot
+    rect nwell [expr {$x - $dummy_well}] $bottom [expr {$x + $dummy_well}] 2.215
+    tap [expr {$x - $dummy_well + 0.31}] $tap0 [expr {$x + $dummy_well - 0.31}] $tap1
+    foreach offset $dummy_strips {
         set xs [expr {$x + $offset}]
-        rect metal1 [expr {$xs - 0.15}] -3.05 [expr {$xs + 0.15}] -2.0
+        rect metal1 [expr {$xs - 0.15}] $tap0 [expr {$xs + 0.15}] [expr {-2.0 - $drop}]
     }
-    rect metal1 [expr {$x - 0.66}] 1.6 [expr {$x + 0.66}] 2.205
-    strips $x {-0.51 0 0.51} -1.9 -0.4
+    rect metal1 [expr {$x - $dummy_well + 0.31}] 1.6 [expr {$x + $dummy_well - 0.31}] 2.205
+    strips $x $dummy_strips -1.9 -0.4
 }
 
 # G1 and G2 lines, both the full width of the row so that they carry the same load
-rect metal2 -13.38 2.7 13.38 3.1
-rect metal2 -13.38 3.4 13.38 3.8
+rect metal2 -$row_edge 2.7 $row_edge 3.1
+rect metal2 -$row_edge 3.4 $row_edge 3.8
 
 # CURRENT SOURCES: B A B A B UNDER A B A B A
-# Units of five 10 um fingers in one n-well on VDD. The lower row has its gates at the top
-# and the upper row is drawn the other way up, so one VBP bar serves both.
-set unit [dict merge $pmos {w 10 l 0.4 nf 5}]
-set source_dummy [dict merge $pmos {w 10 l 0.4 nf 2}]
-set outputs {-1.95 -0.39 1.17}
-set supplies {-1.17 0.39 1.95}
+# Units of five fingers in one n-well on VDD. The lower row has its gates at the top
+# and the upper row is drawn the other way up, so one VBP bar serves both. Both rows
+# keep their gate edge next to the VBP bar, and the bars sit inside the shortest
+# finger that the units have had (9 um).
+set unit_w 9.35
+set unit_l 0.35
+set unit_pitch [expr {$unit_l + 0.38}]
+set unit [dict merge $pmos [list w $unit_w l $unit_l nf 5]]
+set source_dummy [dict merge $pmos [list w $unit_w l $unit_l nf 2]]
+set outputs [list [expr {-2.5 * $unit_pitch}] [expr {-0.5 * $unit_pitch}] [expr {1.5 * $unit_pitch}]]
+set supplies [list [expr {-1.5 * $unit_pitch}] [expr {0.5 * $unit_pitch}] [expr {2.5 * $unit_pitch}]]
+set lower_y [expr {15.495 - $unit_w / 2.0}]
+set upper_y [expr {16.345 + $unit_w / 2.0}]
 set rows [dict create \
-    lower {y 10.495 foot 5.405 gates {botc 0} order {B A B A B} A {13.9 15.1} B {11.2 12.4} VDD {7.5 9.7}} \
-    upper {y 21.345 foot 5.275 gates {topc 0} order {A B A B A} A {19.4 20.6} B {16.7 17.9} VDD {22.1 24.3}}]
+    lower [list y $lower_y foot [expr {$unit_w / 2.0 + 0.405}] gates {botc 0} order {B A B A B} A {13.9 15.1} B {11.2 12.4} VDD {7.5 9.7}] \
+    upper [list y $upper_y foot [expr {$unit_w / 2.0 + 0.275}] gates {topc 0} order {A B A B A} A {19.4 20.6} B {16.7 17.9} VDD {22.1 24.3}]]
 
 rect nwell -14.47 4.1 14.47 27.71
 tap -14.16 4.45 14.16 4.75
@@ -145,7 +175,7 @@ foreach row {lower upper} {
     }
     foreach x {-13.23 13.23} name {e0 e1} {
         place $row$name [dict merge $source_dummy $gates] $x $y $foot
-        strips $x {-0.78 0 0.78} $v0 $v1
+        strips $x [list -$unit_pitch 0 $unit_pitch] $v0 $v1
     }
 }
 
@@ -161,11 +191,11 @@ foreach x {-13.23 13.23} {
 
 # S1 AND S2 STRAPS
 # Every strap runs up to the top of the upper S1 bar, so both nets carry the same length of strap.
-foreach x {-7.905 7.905} {
+foreach x [list [lindex $halves 0] [lindex $halves 3]] {
     via via3 [expr {$x - 0.6}] 13.95 [expr {$x + 0.6}] 15.05
     via via3 [expr {$x - 0.6}] 19.45 [expr {$x + 0.6}] 20.55
 }
-foreach x {-2.635 2.635} {
+foreach x [list [lindex $halves 1] [lindex $halves 2]] {
     via via3 [expr {$x - 0.6}] 11.25 [expr {$x + 0.6}] 12.35
     via via3 [expr {$x - 0.6}] 16.75 [expr {$x + 0.6}] 17.85
 }
@@ -191,15 +221,15 @@ proc substrate_tie {x0 y0 x1 y1} {
     rect psc [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
     rect metal1 $x0 $y0 $x1 $y1
 }
-substrate_tie -15.07 -3.96 15.07 -3.66
+substrate_tie -15.07 [expr {$bottom - 0.6}] 15.07 [expr {$bottom - 0.3}]
 substrate_tie -15.07 28.01 15.07 28.31
-substrate_tie -15.07 -3.96 -14.77 28.31
-substrate_tie 14.77 -3.96 15.07 28.31
+substrate_tie -15.07 [expr {$bottom - 0.6}] -14.77 28.31
+substrate_tie 14.77 [expr {$bottom - 0.6}] 15.07 28.31
 
 # The gate stubs cross the strip on metal1, so its metal1 and contacts stop 0.22 um
 # short of each stub and the p+ underneath carries the strip through.
 rect psd -14.77 3.1 14.77 3.4
-set stubs {-7.905 -2.635 2.635 7.905}
+set stubs $halves
 # The end contacts keep 0.3 um from the ring's own column (Cnt.b).
 set left -14.77
 foreach x [concat $stubs 14.77] {
@@ -225,8 +255,8 @@ pin VSS metal4 0 -1.93
 pin G1 metal2 -13.0 2.9
 pin G2 metal2 13.0 3.6
 pin VBP metal2 -14.0 15.92
-pin S1 metal4 -7.905 8.0
-pin S2 metal4 2.635 8.0
+pin S1 metal4 [lindex $halves 0] 8.0
+pin S2 metal4 [lindex $halves 2] 8.0
 
 save sense_pair
 gds write sense_pair.gds

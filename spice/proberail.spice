@@ -80,8 +80,8 @@ xcwire_s2 S2 VSS cparasitic C=10f
 * N-WELL ESTIMATES
 * Magic's extraction gives no n-well capacitance, so the kit's n-well junction
 * stands for the two wells of each follower, sized to the drawn ones (each
-* 19.35 um2 with 18.09 um of edge), in both the schematic and extracted runs.
-xwell_s1 S1 VSS ddnwpsub w=5.575u l=3.47u mf=2
-xwell_s2 S2 VSS ddnwpsub w=5.575u l=3.47u mf=2
+* 23.51 um2 with 20.23 um of edge), in both the schematic and extracted runs.
+xwell_s1 S1 VSS ddnwpsub w=6.495u l=3.62u mf=2
+xwell_s2 S2 VSS ddnwpsub w=6.495u l=3.62u mf=2
 
 .ends proberail
