@@ -9,8 +9,8 @@ C {iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=IN}
 C {opin.sym} -200 -140 0 0 {name=p4 lab=OUT}
 C {ipin.sym} -200 -120 0 0 {name=p5 lab=TERM}
-T {follower into 50 ohm: sets ~150 mV and 3 mA, 21 um2 for matching} 0 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MB l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower into 50 ohm: ~150 mV and 3 mA; W centres the level between sf_cold and fs_hot, 19 um2} 0 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MB l=0.13u w=145u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=OUT}
