@@ -34,10 +34,11 @@ from the built GDS (``make layout-png``).
      - Matching
      - Row on the block alone
    * - sense_pair
-     - 30.2 x 32.4
-     - M1/M2 as D A B B A D, each half of five 4 um fingers in its own
-       n-well tied to its source, wells 1.8 um apart. M3/M4 as B A B A B
-       under A B A B A in one well on VDD, dummies at both ends of each row.
+     - 30.2 x 33.3
+     - M1/M2 as D A B B A D, each half of five 4.92 um by 0.16 um fingers
+       in its own n-well tied to its source, wells 1.8 um apart. M3/M4 as
+       B A B A B under A B A B A, units of five 9.35 um by 0.35 um fingers,
+       in one well on VDD, dummies at both ends of each row.
        S1 and S2 bars and straps of equal length. A p+ substrate ring on
        VSS round the block, with a strip across it between the two rows.
      - follower_gain, G1 to S1 and G2 to S2 at 100 MHz into 60 fF
@@ -65,8 +66,9 @@ Extraction
 Magic's extraction for the PDK has no n-well capacitance. The wells of M1
 and M2 sit on S1 and S2, so the top level carries the PDK's n-well junction
 (``ddnwpsub``) on each, sized to the drawn wells (two wells a side, each
-19.35 um2 with 18.09 um of edge). It reads 24 fF a side at 0.7 V in an ac
-run of the junction alone at tt. The wires between blocks (S1, S2, VBP and
+23.51 um2 with 20.23 um of edge). Taken off S1, the junction lowers the
+capacitance that a test current into S1 sees at 100 MHz by 25.0 fF at
+ss_cold. The wires between blocks (S1, S2, VBP and
 the logic lines) are drawn in no block, so their estimates also stay in the
 top level. Nothing there is counted twice: the schematics of the sense pair
 and the DAC hold no capacitor at all, and their extractions hold wiring
@@ -75,7 +77,7 @@ estimates are the only ones of their kind on S1 and S2 in both runs. We
 read this in the netlists that ``signoff run signoff/proberail.toml``
 simulates (``build/signoff/proberail/netlists/``).
 
-The extracted wiring on S1 is 48 fF in the sense pair (about 33 fF of it
+The extracted wiring on S1 is 48.4 fF in the sense pair (about 33 fF of it
 between neighbouring metal1 strips inside the devices) and 18 fF in the DAC.
 
 Merged fingers

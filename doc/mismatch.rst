@@ -116,3 +116,189 @@ than the 3.4 of the fit, so the tail is longer than the fit shows and the
 bounds take five sigma. A comparator offset of 7 mV or more at its inputs, a
 stuck or inverted comparator, or a search that stops early still falls
 outside them.
+
+Follower length and S1 capacitance
+----------------------------------
+
+The raw offset is set mostly by the length draw of the followers M1 and M2,
+which at 0.13 um left the trim span only 3 to 4 sigma of it. The followers
+are now 49.2 um by 0.16 um (ten fingers of 4.92 um), the width/length ratio
+of the 0.13 um design, so their gm is kept. The longer gate and the wider
+wells add capacitance on S1 and S2, and the follower's gm falls a little,
+so the ss_cold bandwidth drops from 2.22 to 2.08 GHz. We won it back on the
+other loads of S1 and S2, without follower current:
+
+- M3 and M4 are 233.75 um by 0.35 um (25 fingers of 9.35 um) in place of
+  250 um by 0.4 um, with 6% less drain and gate overlap on S1. The shorter
+  length draws about 3% more current from the same VBP (supply current
+  8.69 mA at tt in pad mode, start-up bench), and it is still long enough
+  that the level moves little with VDD.
+- The output follower MB is 145 um wide in place of 160 um, which takes gate
+  capacitance off S1 and lowers the level by about as much as the longer
+  follower raises it.
+
+The well estimates in the top level follow the drawn wells (two a side, each
+23.51 um2 with 20.23 um of edge).
+
+We sized on two cheap runs. The raw offset is the differential pad output at
+code 32 over the gain from a 5 mV step on TAP, both from operating points of
+the whole chain, over 30 mismatch samples (seeds 1 to 30) at each corner.
+The S1 capacitance is the imaginary part of the admittance seen by a test
+current into S1 at 100 MHz, at code 63 (every DAC unit steered onto S1), at
+ss_cold. It holds the follower's gate-source capacitance, which the signal
+bootstraps in use, so it ranks the loads but does not set the pole alone.
+Both runs and the ac bench used the extracted sense pair and DAC. For the
+candidates before the redraw, the merged extraction of the sense pair was
+edited to the new sizes, with its junction areas scaled from the drawn
+fingers and its wiring kept, and the well estimates were scaled the same
+way. The chosen design is the redrawn and extracted one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1/M2 (um)
+     - M3/M4 (um)
+     - MB (um)
+     - S1 (fF)
+     - Raw sigma tt, ss_cold, ff_hot (mV)
+     - Bandwidth ss_cold, pad and mux (GHz)
+     - LSB ff_hot (mV)
+     - Level sf_cold, fs_hot bcs (mV)
+   * - 40 / 0.13
+     - 250 / 0.4
+     - 160
+     - 501
+     - 6.77, 4.56, 9.23
+     - 2.221, 2.235
+     - 1.028
+     - 88.8, 249.3
+   * - 49.2 / 0.16
+     - 250 / 0.4
+     - 160
+     - 508
+     - 4.93, 4.02, 5.97
+     - 2.075, 2.086
+     - 1.094
+     - 92.3, 257.2
+   * - 61.5 / 0.2
+     - 250 / 0.4
+     - 160
+     - 517
+     - 4.27, 3.84, 4.67
+     - 2.007, 2.018
+     - 1.127
+     - 90.2, 257.8
+   * - 49.2 / 0.16
+     - 250 / 0.4
+     - 130
+     - 489
+     - 
+     - 2.159, 2.173
+     - 1.094
+     - 82.0, 237.6
+   * - 49.2 / 0.16
+     - 250 / 0.4
+     - 150
+     - 502
+     - 
+     - 2.102, 2.114
+     - 1.094
+     - 89.1, 251.1
+   * - 49.2 / 0.16
+     - 218.75 / 0.3
+     - 150
+     - 523
+     - 
+     - 2.223, 2.238
+     - 1.043
+     - 91.1, 261.2
+   * - 61.5 / 0.2
+     - 250 / 0.4
+     - 115
+     - 488
+     - 
+     - 2.130, 2.145
+     - 1.127
+     - 74.2, 226.6
+   * - 40 / 0.16
+     - 250 / 0.4
+     - 130
+     - 495
+     - 
+     - 1.917, 1.926
+     - 1.207
+     - 94.8, 264.4
+   * - 49.2 / 0.16, drawn
+     - 233.75 / 0.35, drawn
+     - 145
+     - 506
+     - 4.80, 3.93, 6.31
+     - 2.176, 2.190
+     - 1.072
+     - 88.2, 252.2
+
+The level columns are the worst of codes 0 to 63 and of both modes at the
+two crossings that bound the window: sf, 1.08 V, -20 C (pad mode, code 0)
+and fs, 1.32 V, 100 C with the passives at bcs (mux mode, code 63), from the
+dc bench. Blank raw sigma cells were not run; the buffer width moves the raw
+offset only through the buffers' own mismatch.
+
+We chose the last row. Its bandwidth at ss_cold is 2.176 GHz in pad mode
+and 2.190 GHz in mux mode (worst of codes 0, 32 and 63, sense pair and DAC
+extracted), 1.2% and 1.9% over the 2.15 GHz that the drawing still to come
+needs. We measured the bandwidth's sensitivity on this design by adding
+10 fF to the S1 wire estimate, which took the pad-mode bandwidth at ss_cold
+from 2.176 to 2.127 GHz, so S1 carries about 4.4 fF per 1% of bandwidth.
+The margin over 2.15 GHz is then about 5 fF, and the margin over the
+specification's 2 GHz about 37 fF.
+
+The longer follower widens the level window that the two skew crossings use
+by about 4 mV, and a shorter current source widens it by about 8 mV at
+0.3 um, which is why the sources stop at 0.35 um. A narrower output
+follower narrows it, because a weaker follower lowers a high level more
+than a low one. With MB at 145 um the two margins are about equal: 88.2 mV
+at sf, 1.08 V, -20 C (pad mode, code 0) and 252.2 mV at fs, 1.32 V, 100 C
+with the passives at bcs (mux mode, code 63), so the window is 1.8 mV short
+at the low end and 2.2 mV short at the high end, where the 0.13 um followers
+read 88.8 mV and 249.3 mV. The window cannot be met at both crossings by any
+buffer width of the rows above. A level that tracks the skew is still the
+fix.
+
+The trim span covers the raw offset as follows, with the comparator's
+offset sigma at its inputs (0.75 mV at tt, taken for ss_cold as well, and
+1.23 mV at ff_hot)
+referred to the input through the chain's gain. The spans come from the
+trim bench on the chosen design; those of the 0.13 um followers are the
+ones that the datasheet quotes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span (+- mV)
+     - Raw sigma (mV)
+     - Comparator sigma, input-referred (mV)
+     - Coverage, 0.16 um
+     - Coverage, 0.13 um
+   * - tt
+     - 26.35
+     - 4.80
+     - 1.5
+     - 5.24
+     - 3.68
+   * - ss_cold
+     - 20.33
+     - 3.93
+     - 1.6
+     - 4.79
+     - 4.06
+   * - ff_hot
+     - 33.77
+     - 6.31
+     - 2.5
+     - 4.98
+     - 3.39
+
+The coverage is the span over the root sum of squares of the two sigmas. It
+is at least 4.79 at every corner on these 30 samples; the offset bench's
+longer mismatch run (``make mismatch``) will replace this estimate.
