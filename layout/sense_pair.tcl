@@ -132,8 +132,8 @@ rect metal2 -$row_edge 3.4 $row_edge 3.8
 # CURRENT SOURCES: B A B A B UNDER A B A B A
 # Units of five fingers in one n-well on VDD. The lower row has its gates at the top
 # and the upper row is drawn the other way up, so one VBP bar serves both. Both rows
-# keep their gate edge next to the VBP bar, and the bars sit inside the shortest
-# finger that the units have had (9 um).
+# keep their gate edge next to the VBP bar; the S1, S2 and VDD bars need fingers of
+# 8.1 um or more.
 set unit_w 9.35
 set unit_l 0.35
 set unit_pitch [expr {$unit_l + 0.38}]
