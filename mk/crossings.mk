@@ -13,11 +13,11 @@ drift: netlists layout
 
 # LEVEL WINDOW AT THE SKEW CROSSINGS
 # The dc bench over 30 mismatch samples at sf, 1.08 V, -20 C and at fs,
-# 1.32 V, 100 C with the passives at bcs, in both output modes.
+# 1.32 V, 100 C with the passives at bcs; the rows of the mux mode carry
+# their own mode, so one run holds both. The table lands in build/level_window.
 .PHONY: level-window
 level-window: netlists layout
 	signoff sim sweeps/crossings.toml dc --corner sf_cold,fs_hot_rbcs --samples 30 -j 2 --out build/level_window
-	signoff sim sweeps/crossings.toml dc --corner sf_cold,fs_hot_rbcs --samples 30 --at mux=1 -j 2 --out build/level_window_mux
 
 # SUBSTRATE COUPLING AT THE CROSSINGS OUTSIDE CI
 # sf, 1.08 V, -20 C and fs, 1.32 V, 100 C with passives at bcs, pad and mux
