@@ -31,6 +31,12 @@ xlogic VDD VSS CLK RST_N DEC VSS MUX VSS VSS VSS VSS VSS VSS VSS
 xloadt VDD OUTT VSS pad_load
 xloadr VDD OUTR VSS pad_load
 
+* TOLERANCE
+* The configuration's reltol of 1e-4 is loosened for this deck alone, which
+* takes about a third off the run. No judged figure moved by a tenth of its
+* margin at any corner (CI budget note, comparison of tolerances).
+.options reltol=1e-3
+
 .control
 save v(vdd) v(outt) v(outr) v(done) v(range) i(vsup) v(xdut.xbias.sr) v(xdut.vbp)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
