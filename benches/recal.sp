@@ -72,6 +72,12 @@ bnoise VSS OUTT i={noise_current}*v(draw)*(v(done) < {vdd/2} ? 1 : 0)
 .include $ROOT/benches/comparator_noise.spice
 bnoise_cm NOISE_CM VSS v = 0.5*(v(outt) + v(outr))
 
+* TOLERANCE
+* The configuration's reltol of 1e-4 is loosened for this deck alone, which
+* takes about 45% off the run. No judged figure moved by a tenth of its
+* margin (CI budget note, comparison of tolerances).
+.options reltol=1e-3
+
 .control
 source $ROOT/benches/noise_size.ctl
 
