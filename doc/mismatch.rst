@@ -2,22 +2,26 @@ Longer mismatch run
 ===================
 
 ``make mismatch`` runs the offset bench over 30 mismatch samples at each of
-tt, ss_cold and ff_hot, drawn with another seed than CI's (``signoff sim
-... --samples 30 --seed 2``, which gives seeds 20001 to 20030; CI's offset
-row uses seeds 1 to 10). The sense pair, self-bias, start-up circuit and
-trim DAC are simulated from their extraction, every other block from its
-schematic, with the logic in Verilator through d_cosim and the seeded noise
-current at one pad acting until DONE rises. ``scripts/mismatch_summary.tcl``
-reads each sample's log and writes the table below
-(``build/mismatch/summary.md``).
+tt, ss_cold and ff_hot, in pad mode and in mux mode, drawn with another seed
+than CI's (``signoff sim signoff/proberail.toml offset --samples 30 --seed
+2``, which gives seeds 20001 to 20030; CI's offset rows use seeds 1 to 10
+in pad mode and 1 to 3 in mux mode). The bench's mux-mode rows run at the
+same samples, so the one run holds both modes. The sense pair, self-bias,
+start-up circuit and trim DAC are simulated from their extraction, every
+other block from its schematic, with the logic in Verilator through d_cosim
+and the seeded noise current at one pad acting until DONE rises.
+``scripts/mismatch_summary.tcl`` reads each sample's log and writes the
+table below (``build/mismatch/summary.md``).
 
-Run of the sources that carry the re-calibration request, the code override
-and the late decision select of cal_ctrl, both new inputs held idle:
+Run of commit ebbf347 (followers 49.2 by 0.16 um, current sources 233.75
+by 0.35 um, output follower 145 um, the reference copy of the T-switch on
+its own kit drivers), 180 runs:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Mode
      - Raw offset sigma (mV)
      - Raw offset worst (mV)
      - code_a
@@ -27,43 +31,75 @@ and the late decision select of cal_ctrl, both new inputs held idle:
      - Calibrated sigma (mV)
      - Calibrated worst (mV)
    * - tt
-     - 5.28
-     - +11.45
-     - 15 to 44
-     - 18 to 40
+     - pad
+     - 5.01
+     - +14.46
+     - 14 to 40
+     - 16 to 43
      - 0
-     - +0.04
-     - 0.29
-     - -0.62
+     - -0.05
+     - 0.35
+     - +0.72
+   * - tt
+     - mux
+     - 4.95
+     - +14.41
+     - 14 to 40
+     - 16 to 43
+     - 0
+     - -0.08
+     - 0.31
+     - -0.89
    * - ss_cold
-     - 3.50
-     - +6.98
-     - 17 to 46
-     - 18 to 40
-     - 0
-     - +0.04
-     - 0.24
-     - +0.48
-   * - ff_hot
-     - 7.93
-     - +19.00
+     - pad
+     - 4.54
+     - +13.49
+     - 10 to 42
      - 13 to 46
-     - 14 to 45
      - 0
-     - -0.09
-     - 0.48
-     - -1.11
+     - -0.01
+     - 0.26
+     - -0.55
+   * - ss_cold
+     - mux
+     - 4.52
+     - +13.44
+     - 11 to 42
+     - 12 to 46
+     - 0
+     - +0.08
+     - 0.26
+     - +0.60
+   * - ff_hot
+     - pad
+     - 5.86
+     - +14.48
+     - 18 to 39
+     - 19 to 42
+     - 0
+     - +0.05
+     - 0.49
+     - +1.08
+   * - ff_hot
+     - mux
+     - 5.73
+     - +14.38
+     - 18 to 38
+     - 20 to 42
+     - 0
+     - +0.12
+     - 0.45
+     - +1.45
 
-Every one of the 90 samples lies within the offset limit of +-1.5 mV, and
-no search ends at code 0 or 63. The widest codes (13 and 46) leave 13 codes
-of span on either side. The raw offset sigma stays above the plan's 2.5 mV
-budget at every corner (signoff/pending, raw_offset_budget), and the
-calibration takes it out.
-
-A first run of the same target was discarded: its samples started across
-three rebuilds of the verilated logic, and one sample found no library
-while it was being rebuilt. The rebuilds were of RTL proven equal with the
-new inputs idle, but the recorded run is the one above, on one build.
+Every one of the 180 samples lies within the offset limit of +-1.5 mV, and
+no search ends at code 0 or 63. The widest codes (10 and 46) leave 10 codes
+of span on either side. The thin one is sample 20012 at ff_hot in mux mode,
++1.45 mV after calibration: at ff_hot a step is 1.07 mV, and the noise
+moves each search by about a code, so the calibrated offset there reaches
+past half a step. The raw offset sigma stays above the plan's 2.5 mV budget
+at every corner (signoff/pending, raw_offset_budget), and the calibration
+takes it out. The raw worst of about +14 mV at every corner and mode is one sample,
+20007, 2.9 sigma out at tt.
 
 Spread of the two search codes
 ------------------------------
@@ -75,11 +111,9 @@ in each search. A dead or inverted comparator drives the two searches to
 opposite rails (A - B of 63 or -63) while the rounded mean is again code 32,
 so the offset rows hold A - B at each corner (cal_spread_tt, cal_spread_ss_cold
 and cal_spread_ff_hot) beside RANGE. Their bounds come from the chain's own
-spread in a fitting run whose seeds the sign-off run does not use: the
-offset bench over 30 samples at each corner with seeds 30001 to 30030
-(``signoff sim signoff/proberail.toml offset --samples 30 --seed 3``, pad
-mode, drawn blocks extracted, chain noise only, before the T-switch and the
-comparator's noise term), read by ``scripts/mismatch_summary.tcl``:
+spread in a fitting run whose seeds the sign-off run does not use: the run
+above (seeds 20001 to 20030, commit ebbf347), pad mode, read by
+``scripts/mismatch_summary.tcl``:
 
 .. list-table::
    :header-rows: 1
@@ -90,32 +124,38 @@ comparator's noise term), read by ``scripts/mismatch_summary.tcl``:
      - Sigma
      - Bound, mean +- (5 sigma + 2)
    * - tt
-     - -8 to +6
-     - -2.57
-     - 3.36
-     - -22 to +17
+     - -6 to +6
+     - -0.83
+     - 2.67
+     - -17 to +15
    * - ss_cold
-     - -8 to +7
-     - -2.83
-     - 3.82
-     - -24 to +19
+     - -6 to +6
+     - -0.73
+     - 3.33
+     - -20 to +18
    * - ff_hot
-     - -9 to +6
-     - -2.80
-     - 3.44
-     - -22 to +17
+     - -7 to +5
+     - -0.73
+     - 2.74
+     - -17 to +15
 
-The two codes allow for noise, which moves each search by about one code.
-The first bounds were four sigma from a 10-sample fit (seeds 30001 to
-30010), -17 to +15 at ff_hot. A whole sign-off run on its own seeds 1 to 10
-then read A - B of +13 at ff_hot (sample 9), +10 at tt and +8 at ss_cold,
-4.6 sigma of the 30-sample fit from its mean. The comparator's offset alone
-has a sigma of 1.23 mV at ff_hot over 60 seeds (signoff/pending,
-comparator_offset_ff_hot), which gives about 4.5 codes of A - B sigma, more
-than the 3.4 of the fit, so the tail is longer than the fit shows and the
-bounds take five sigma. A comparator offset of 7 mV or more at its inputs, a
-stuck or inverted comparator, or a search that stops early still falls
-outside them.
+The mux-mode samples spread alike (sigma 2.32, 3.26 and 2.67 codes). The
+two codes allow for noise, which moves each search by about one code.
+
+The bounds before were fitted on seeds 30001 to 30030 before the T-switch,
+the comparator's noise term and the present follower sizes, and sat 2 to 3
+codes off the centre of today's spread (means -2.57 to -2.83 codes then,
+-0.73 to -0.83 now). The first bounds of all were four sigma from a
+10-sample fit, -17 to +15 at ff_hot; a sign-off run on its own seeds then
+read A - B of +13 at ff_hot, 4.6 sigma of that fit from its mean. The
+comparator's offset alone has a sigma of 1.23 mV at ff_hot over 60 seeds
+(signoff/pending, comparator_offset_ff_hot), which gives about 4.5 codes of
+A - B sigma, more than the 2.7 of this fit, so the tail is longer than a
+30-sample fit shows and the bounds take five sigma. A comparator offset
+of more than about 3.5 mV at tt or 4.5 mV at ff_hot at its inputs (the
+bound's distance from the mean, times half a step at the comparator: the
+input step times the chain's gain of about 0.52), a stuck or inverted
+comparator, or a search that stops early falls outside them.
 
 Follower length and S1 capacitance
 ----------------------------------
@@ -264,12 +304,14 @@ read 88.8 mV and 249.3 mV. The window cannot be met at both crossings by any
 buffer width of the rows above. A level that tracks the skew is still the
 fix.
 
-The trim span covers the raw offset as follows, with the comparator's
+The trim span covers the raw offset as follows. The coverage is the span
+over the root sum of squares of the raw offset sigma and the comparator's
 offset sigma at its inputs (0.75 mV at tt, taken for ss_cold as well, and
-1.23 mV at ff_hot)
-referred to the input through the chain's gain. The spans come from the
-trim bench on the chosen design; those of the 0.13 um followers are the
-ones that the datasheet quotes.
+1.23 mV at ff_hot) referred to the input through the chain's gain. The
+spans come from the trim bench on the chosen design; the raw sigma from the
+longer mismatch run at the top of this note (seeds 20001 to 20030, pad
+mode; mux mode gives 4.95, 4.52 and 5.73 mV and a coverage 0.02 to 0.10
+higher).
 
 .. list-table::
    :header-rows: 1
@@ -278,27 +320,48 @@ ones that the datasheet quotes.
      - Span (+- mV)
      - Raw sigma (mV)
      - Comparator sigma, input-referred (mV)
-     - Coverage, 0.16 um
-     - Coverage, 0.13 um
+     - Coverage
+     - Coverage by the op estimate, 0.16 um and 0.13 um
    * - tt
      - 26.35
-     - 4.80
+     - 5.01
      - 1.5
-     - 5.24
-     - 3.68
+     - 5.04
+     - 5.24, 3.68
    * - ss_cold
      - 20.33
-     - 3.93
+     - 4.54
      - 1.6
-     - 4.79
-     - 4.06
+     - 4.22
+     - 4.79, 4.06
    * - ff_hot
      - 33.77
-     - 6.31
+     - 5.86
      - 2.5
-     - 4.98
-     - 3.39
+     - 5.30
+     - 4.98, 3.39
 
-The coverage is the span over the root sum of squares of the two sigmas. It
-is at least 4.79 at every corner on these 30 samples; the offset bench's
-longer mismatch run (``make mismatch``) will replace this estimate.
+The op estimate (seeds 1 to 30, operating points at code 32, used for
+sizing) and the mismatch run (seeds 20001 to 20030, transient at code 32
+with CAL high) differ by -7% to +16% in raw sigma, within the spread of a
+sigma taken from 30 samples (about 13% for one standard error). The run is
+the recorded figure.
+
+The coverage reaches 4.5 at tt and ff_hot and falls short at ss_cold, 4.22,
+where the span is narrowest because the trim step follows the constant-gm
+bias. Reaching 4.5 there needs a raw sigma of 4.22 mV (7% less) or a span
+of +-21.7 mV (7% more). What each choice of the table above would cost:
+
+- Followers at 61.5 by 0.2 um lower the raw sigma at ss_cold by about 4.5%
+  (op estimate, 3.84 against 4.02 mV) and widen the span by about 3%,
+  which gives about 4.5, but the bandwidth at ss_cold falls to 2.007 GHz,
+  with no reserve for the drawing still to come.
+- A DAC unit 7% larger keeps the bandwidth and gives the span, and the LSB
+  at ff_hot rises to about 1.15 mV, within the 1.3 mV of the specification;
+  but the calibrated offset at ff_hot in mux mode already reaches +1.45 mV
+  of the 1.5 mV limit with 1.07 mV steps (sample 20012 above), so the
+  offset row would lose what the coverage gains.
+
+We keep the 0.16 um followers, which hold the bandwidth reserve, and list
+the coverage at ss_cold in signoff/pending (trim_coverage). No search ended
+at a rail in the 180 samples.

@@ -91,6 +91,28 @@ The integrator must set mux_mode to match the pads:
   probe must be in its final state when mux_mode changes, or a recal must
   follow once it is.
 
+Mux mode with the probe left on is an integration error that no flag
+reports: calibration still ends with RANGE low, but the gain reads about
+2 dB low. Its figures, from `make probe-on` (mux_mode high, 50 ohm on each
+pad, codes 0, 32 and 63; sense pair, self-bias, start-up circuit and trim
+DAC extracted, the other blocks from their schematics):
+
+| Corner | Level (mV) | Gain (dB) | Supply current (mA) | Current into each probe (mA) |
+|---|---|---|---|---|
+| tt | 108.7 to 120.0 | -7.47 to -7.29 | 11.93 | 2.17 to 2.40 |
+| ss, 1.08 V, -20 C | 76.3 to 84.4 | -8.05 to -7.85 | 7.88 | 1.53 to 1.69 |
+| ff, 1.32 V, 100 C | 147.1 to 162.0 | -7.22 to -7.06 | 17.28 | 2.94 to 3.24 |
+| sf, 1.08 V, -20 C | 62.8 to 71.3 | -8.76 to -8.45 | 7.46 | 1.26 to 1.43 |
+| fs, 1.32 V, 100 C, passives at bcs | 176.6 to 192.1 | -6.85 to -6.76 | 19.54 | 3.53 to 3.84 |
+
+Each output then carries its termination and the probe in parallel, about
+7.3 mA a follower at fs, 1.32 V, 100 C (the review of the mux mode in
+doc/design_review.rst). The termination switch, its
+resistor and the output path are sized for that current with margin
+(spice/proberail.spice, out_buffer), so the state does no harm; it reads
+wrong. At tt the supply current stays under the 12 mA of the
+specification by 0.07 mA.
+
 ## Operation
 
 At power-up rst_n is held low until VDD is valid. After its release the
@@ -178,22 +200,27 @@ because the step follows the constant-gm bias.
 ## Offset and mismatch
 
 The offset row of the sign-off run holds 10 mismatch samples at each
-corner (seeds 1 to 10). A longer run outside CI, `make mismatch`, runs the
-same offset bench over 30 samples at each corner with another draw (seeds
-20001 to 20030), drawn blocks extracted, noise acting; its summary
-(scripts/mismatch_summary.tcl) is in doc/mismatch.rst. The table below is
-that run of the design before the mux mode, the output path estimate, the
-T-switch and the comparator's noise term; `make mismatch` now runs both
-modes and was not run again.
+corner in pad mode (seeds 1 to 10) and 3 in mux mode. A longer run outside
+CI, `make mismatch`, runs the same offset bench over 30 samples at each
+corner in both modes with another draw (seeds 20001 to 20030), sense pair,
+self-bias, start-up circuit and trim DAC extracted, noise acting; its
+summary (scripts/mismatch_summary.tcl) is in doc/mismatch.rst. The table is
+that run of commit ebbf347.
 
-| Corner | Raw offset sigma | code_a, code_b | RANGE | Calibrated mean | Calibrated sigma | Calibrated worst |
-|---|---|---|---|---|---|---|
-| tt | 5.28 mV | 15 to 44, 18 to 40 | 0 of 30 | +0.04 mV | 0.29 mV | -0.62 mV |
-| ss_cold | 3.50 mV | 17 to 46, 18 to 40 | 0 of 30 | +0.04 mV | 0.24 mV | +0.48 mV |
-| ff_hot | 7.93 mV | 13 to 46, 14 to 45 | 0 of 30 | -0.09 mV | 0.48 mV | -1.11 mV |
+| Corner | Mode | Raw offset sigma | code_a, code_b | RANGE | Calibrated mean | Calibrated sigma | Calibrated worst |
+|---|---|---|---|---|---|---|---|
+| tt | pad | 5.01 mV | 14 to 40, 16 to 43 | 0 of 30 | -0.05 mV | 0.35 mV | +0.72 mV |
+| tt | mux | 4.95 mV | 14 to 40, 16 to 43 | 0 of 30 | -0.08 mV | 0.31 mV | -0.89 mV |
+| ss_cold | pad | 4.54 mV | 10 to 42, 13 to 46 | 0 of 30 | -0.01 mV | 0.26 mV | -0.55 mV |
+| ss_cold | mux | 4.52 mV | 11 to 42, 12 to 46 | 0 of 30 | +0.08 mV | 0.26 mV | +0.60 mV |
+| ff_hot | pad | 5.86 mV | 18 to 39, 19 to 42 | 0 of 30 | +0.05 mV | 0.49 mV | +1.08 mV |
+| ff_hot | mux | 5.73 mV | 18 to 38, 20 to 42 | 0 of 30 | +0.12 mV | 0.45 mV | +1.45 mV |
 
-All 90 samples of the longer run lie within +-1.5 mV after calibration, at
-the temperature of the calibration.
+All 180 samples of the longer run lie within +-1.5 mV after calibration, at
+the temperature of the calibration; the worst, +1.45 mV at ff_hot in mux
+mode, is 0.05 mV inside the limit. The trim span covers the raw offset and
+the comparator's offset by 5.04, 4.22 and 5.30 sigma at tt, ss_cold and
+ff_hot (doc/mismatch.rst).
 
 ## Temperature drift and re-calibration
 
