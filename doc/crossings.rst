@@ -135,3 +135,50 @@ sf_cold level, so that corner now misses the specification's 90 mV at
 nominal, at code 0. In mux mode the termination sits on the buffer side of
 the estimate, and the level keeps 0.8 mV of margin there. Both stay in
 signoff/pending under crossing_level_sf_cold.
+
+Level window over mismatch at both skew crossings
+-------------------------------------------------
+
+The two crossings that bound the level window are sf, 1.08 V, -20 C, where
+the level is lowest (code 0), and fs, 1.32 V, 100 C with the passives at
+bcs, where it is highest (code 63); sweeps/crossings.toml holds both as
+sf_cold and fs_hot_rbcs. ``make level-window`` runs the dc bench over 30
+mismatch samples at each (seeds 1 to 30, sense pair and DAC extracted,
+followers at 49.2 by 0.16 um, output follower at 145 um); the rows of the
+mux mode carry their own mode, so the one run holds both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Mode
+     - Level at nominal (mV)
+     - Samples outside 90 to 250 mV
+     - Worst sample (mV)
+   * - sf, 1.08 V, -20 C
+     - pad
+     - 88.2
+     - 21 of 30 under 90
+     - 78.4
+   * - sf, 1.08 V, -20 C
+     - mux
+     - 
+     - 14 of 30 under 90
+     - 80.5
+   * - fs, 1.32 V, 100 C, bcs
+     - pad
+     - 249.4
+     - 17 of 30 over 250
+     - 263.2
+   * - fs, 1.32 V, 100 C, bcs
+     - mux
+     - 252.2
+     - 22 of 30 over 250
+     - 266.7
+
+The window's centre sits between the two crossings (doc/mismatch.rst,
+follower length and S1 capacitance): at nominal the low end is 1.8 mV short
+and the high end 2.2 mV. The worst samples lie 9.8 mV under the nominal
+level at sf_cold (pad mode) and 14.5 mV over it at fs_hot (mux mode), more
+than either end of the window has left, so both crossings stay in
+signoff/pending (crossing_level_sf_cold and crossing_level_fs_hot) until the level tracks the skew.

@@ -238,7 +238,10 @@ Runs outside CI:
 |---|---|---|
 | `make crossings` | skewed and crossed corners | doc/crossings.rst |
 | `make drift` | drift of the trimmed offset, 24 samples at tt | doc/datasheet.md, doc/design_review.rst |
+| `make level-window` | dc bench, 30 samples at both skew crossings of the level, both modes | doc/crossings.rst |
+| `make substrate-crossings` | substrate bench at both skew crossings, both modes | doc/substrate.rst |
 | `make mismatch` | offset bench, 30 samples at each corner in each output mode, drawn with another seed than CI's | doc/mismatch.rst |
+| `make probe-on` | mux mode with the 50 ohm probe left on the pads, five corners | doc/datasheet.md |
 | `make recal` | re-calibration request and override on the transistors | doc/cal_ctrl.md |
 | `make recal-tap` | re-calibration at ff_hot with TAP at -0.3 V and with a 250 mV 1 GHz tone | doc/cal_ctrl.md |
 | `make model-records` | transfer to +-300 mV, DC shift, two-tone spectrum and calibration over input offsets, with the model | doc/model.rst |
