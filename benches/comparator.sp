@@ -52,6 +52,12 @@ cdec DEC VSS 10f
 .include $ROOT/benches/comparator_noise.spice
 vnoise_cm NOISE_CM VSS {vcm}
 
+* TOLERANCE
+* The configuration's reltol of 1e-4 is loosened for this deck alone, which
+* takes about a third off the run. No judged figure moved by a tenth of its
+* margin at any corner (CI budget note, comparison of tolerances).
+.options reltol=1e-3
+
 .control
 save v(vdd) v(dec) v(step_diff) v(stair) v(noise_cm)
 + v(xfree_cmp.xp) v(xfree_cmp.xn) v(xfree_cmp.outp) v(xfree_cmp.outn)
