@@ -30,7 +30,13 @@ foreach index 0 1 2
   let offset = const.case_offset[$index]
   let peak = const.case_peak[$index]
   alter @vtap[sin] = [ $&offset $&peak 1e9 ]
-  tran 50p 400n 0 50p
+  * Steps of at most 50 ps, 20 a period, where the tone is on; with TAP held
+  * at a level the simulator chooses its own steps (CI budget note).
+  if peak > 0
+    tran 50p 400n 0 50p
+  else
+    tran 1n 400n
+  end
   let gate_diff = v(xdut.g1) - v(xdut.g2)
   meas tran gate_shift avg gate_diff from=100n to=400n
   meas tran gate_mean avg v(xdut.g1) from=100n to=400n

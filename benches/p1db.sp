@@ -23,11 +23,13 @@ let out_min_t = 0
 let out_min_r = 0
 
 * FUNDAMENTAL OVER TWO PERIODS AT EACH AMPLITUDE
+* Steps of at most 20 ps, 500 a period of the tone, which the correlation
+* integrates; 10 ps gave the same figures in twice the time (CI budget note).
 let k = 0
 while k < 8
   let tone = amplitude[k]
   alter @vtap[sin] = [ 0 $&tone 100meg ]
-  tran 10p 40n
+  tran 20p 40n
   let tone_signal = v(outt) - v(outr)
   let tone_freq = 1e8
   let window_start = 20e-9
