@@ -1,6 +1,11 @@
 * comparator noise fixture: a comparator held in its integration phase for .noise, and a free one for the integration time
 * The deck provides VDD, VSS and the input common mode on node NOISE_CM.
 .param cmp_noise_vcm=0.15 cmp_noise_hold=0.1
+* cmp_noise_fixture = 0 leaves both comparators out, for the rest of a run
+* once the noise is sized (noise_size.ctl); each is as large as the chain's
+* own comparator, and idle they would still cost a third of each time step.
+.param cmp_noise_fixture=1
+.if (cmp_noise_fixture == 1)
 
 * HELD COMPARATOR
 * CLK low keeps the tail on and the resets off. XP and XN sit on one source
@@ -30,3 +35,4 @@ rfree_inp FREE_INP_S FREE_INP 25
 bfree_inn FREE_INN_S VSS v = v(noise_cm) - 0.5m
 rfree_inn FREE_INN_S FREE_INN 25
 xfree_cmp VDD VSS FREE_INP FREE_INN FREE_CLK FREE_DEC comparator
+.endif

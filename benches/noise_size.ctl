@@ -42,4 +42,5 @@ let const.cmp_noise_uv = inoise_total*1e6
 setplot const
 let noise_amps = sqrt(noise_out_uv^2 + cmp_noise_uv^2)*1e-6/ac1.z_out_ohm
 alterparam noise_current = $&noise_amps
+alterparam cmp_noise_fixture = 0
 reset
