@@ -218,10 +218,10 @@ of a step at ff_hot, and the code of this run did not move. One run takes
 The offset after a re-calibration moves only when a code moves, so these rows pass a
 weak shunt. The gate_shift bench judges the gates themselves. It holds the chain at
 code 32 with cal high and no logic, and averages G1 - G2 from 100 to 400 ns in three
-cases: TAP at -0.3 V, a 250 mV 1 GHz tone on TAP, and both. The row gate_shift bounds
+cases: TAP at -0.3 V, a 250 mV 1 GHz tone on TAP, and both. The rows gate_shift_tt, gate_shift_ss_cold and gate_shift_ff_hot bound
 each case to +-0.15 mV at every corner, the part of the offset row's 1.5 mV that the
 residual budget (one step, DNL and search asymmetry, 1.35 mV) leaves free. The planted
-fault tap_shunt_gate is aimed at it. `signoff sim signoff/proberail.toml gate_shift`,
+fault tap_shunt_gate is aimed at the row at tt, so that it reruns one corner. `signoff sim signoff/proberail.toml gate_shift`,
 without mismatch (sense pair, self-bias, start-up and trim DAC extracted, every other
 block from its schematic), in uV:
 
