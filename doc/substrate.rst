@@ -338,10 +338,13 @@ inverter (``REFON_B1``) and its shunt gate from a kit buffer
 ``CALB_B1``. The bench moves the bodies and wire estimates of both pairs of
 cells.
 
-``signoff run signoff/substrate.toml --only spec`` (tt, ss_cold, ff_hot)
-and ``make substrate-crossings`` (sf, 1.08 V, -20 C and fs, 1.32 V,
-100 C with the passives at bcs), schematic netlists, worst ``input_pct``
-over codes and frequencies:
+The core was then resized (followers 49.2 by 0.16 um, current sources
+233.75 by 0.35 um, output follower 145 um, the sense pair's wells redrawn,
+doc/mismatch.rst). The sign-off run of signoff/substrate.toml in the CI run
+of commit 622a6d9 (tt, ss_cold, ff_hot) and ``make substrate-crossings``
+on the same netlists (sf, 1.08 V, -20 C and fs, 1.32 V, 100 C with the
+passives at bcs), schematic netlists, worst ``input_pct`` over codes and
+frequencies:
 
 .. list-table::
    :header-rows: 1
@@ -351,34 +354,37 @@ over codes and frequencies:
      - Mux mode
      - Where
    * - tt
-     - 0.321
-     - 0.294
+     - 0.285
+     - 0.258
      - code 63, 1 GHz
    * - ss_cold
-     - 0.329
-     - 0.312
+     - 0.273
+     - 0.257
      - code 63, 1 GHz
    * - ff_hot
-     - 0.325
-     - 0.295
+     - 0.292
+     - 0.263
      - code 63, 1 GHz
    * - sf_cold
-     - 0.345
-     - 0.303
+     - 0.306
+     - 0.261
      - code 63, 1 GHz
    * - fs_hot
-     - 0.312
-     - 0.288
+     - 0.287
+     - 0.263
      - code 63, 1 GHz
 
-The worst is 0.345% at sf, 1.08 V, -20 C in pad mode, where the same
-bench read 0.512% before the change, and 0.312% at ss_cold in mux mode.
-Both modes now peak at code 63 and 1 GHz. At code 32 every corner reads
-0.011 to 0.012% at 100 MHz and 0.109 to 0.120% at 1 GHz in both modes.
-Common mode at the pads stays at 3.9 to 6.0% of the local swing. The two
-modes differ by up to 0.04% at the end codes. Before the bench repeated the
-header's parameters, its mux run at sf, 1.08 V, -20 C gave the pad run's
-figures to the last digit.
+The worst is 0.306% at sf, 1.08 V, -20 C in pad mode. Before the resizing
+the same benches read 0.321, 0.329 and 0.325% at tt, ss_cold and ff_hot,
+0.345% at sf_cold and 0.312% at fs_hot in pad mode (0.294, 0.312, 0.295,
+0.303 and 0.288% in mux mode), and before the reference copy had its own
+drivers 0.512% at sf_cold. Both modes peak at code 63 and 1 GHz. At code
+32 every corner reads 0.011 to 0.013% at 100 MHz and 0.109 to 0.119% at
+1 GHz in both modes. Common mode at the pads stays at 3.7 to 5.8% of the
+local swing. At sf_cold code 0 reads 0.217% at 100 MHz, where the other
+corners read under 0.12%. Before the bench repeated the header's
+parameters, its mux run at sf, 1.08 V, -20 C gave the pad run's figures to
+the last digit.
 
 The n-well slip of the planted fault ``substrate_well`` still reads 1.23%
 (ss_cold, pad mode).

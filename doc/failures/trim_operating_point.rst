@@ -63,3 +63,17 @@ body on a free substrate node, later failed its operating point at ss_cold
 in the same way once the reference switch became a T. The guesses
 therefore moved into benches/chain_static.spice, which every bench of the
 chain at a fixed code includes.
+
+After the core was resized (followers 49.2 by 0.16 um, current sources
+233.75 by 0.35 um, output follower 145 um), the CI run of commit 622a6d9
+again finished one point at ss_cold with a transient op: code 52, after
+dynamic and true gmin stepping and source stepping failed. The node guesses
+still match the converged op at ss_cold (VBP 0.485 V, NB 0.481 V, the
+comparator's inputs 60 mV, its latch low and high; a scratch print of the
+first op). That point's output lies on the line of its neighbours: codes
+51, 52 and 53 read 12.5820, 13.2275 and 13.8730 mV referred to the input,
+steps of 0.6455 mV like every other. A scratch run with ``.options
+srcsteps=20`` made it worse (two transient ops, one of them off by
+1e5 mV), and was not kept. signoff prints the fallback as a note on the
+trim bench; the figures stand, and the point stays open in
+signoff/pending (trim_operating_point).
