@@ -34,63 +34,73 @@ applies the rounded mean of the two codes.
 ## Results
 
 Figures from the whole `signoff run` of each configuration in one `.ci/run`
-on a fresh clone of this machine (every configuration SIGNOFF PASS), worst
-value over the three corners tt, ss_cold and ff_hot, and over the mismatch
-samples of each row that has them (10 at each corner in pad mode, 3 in mux
-mode). The run simulates the sense pair, self-bias, start-up circuit and
-trim DAC from the extraction of their drawn layouts (capacitance only; the
-sense pair and DAC with parallel fingers merged, doc/layout.rst) and every
-other block from its schematic. The Source column says which. The tool's
-own table labels every status "on the schematic" (the top level is a
-schematic); the extracted blocks are read in the netlists it simulates
-(`cells.spice` of each run, whose drawn cells are headed "extracted by the
-project" and "extracted by Magic").
+on a fresh clone of this machine (commit 622a6d9; every configuration
+SIGNOFF PASS but proberail, SIGNOFF OPEN on the two supply-rejection rows
+that signoff/pending lists), worst value over the three corners tt,
+ss_cold and ff_hot, and over the mismatch samples of each row that has them
+(10 at each corner in pad mode, 3 in mux mode). The run simulates the sense
+pair, self-bias, start-up circuit and trim DAC from the extraction of their
+drawn layouts (capacitance only; the sense pair and DAC with parallel
+fingers merged, doc/layout.rst) and every other block from its schematic.
+The Source column says which. The tool's own table labels every status "on
+the schematic" (the top level is a schematic); the extracted blocks are read
+in the netlists it simulates (`cells.spice` of each run, whose drawn cells
+are headed "extracted by the project" and "extracted by Magic").
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| step gain of the whole chain after calibration | -10 dB min | -6.00 dB | ss_cold | extracted |
-| midband gain | -10 dB min | -6.22 dB | ss_cold | extracted |
-| -3 dB bandwidth, worst of codes 0, 32 and 63, TAP alone | 2 GHz min | 2.22 GHz | ss_cold | extracted |
-| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 213.0 uV | ff_hot | extracted |
-| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 211.0 uV | ff_hot | schematic, signoff/noise_schematic.toml |
-| offset after calibration, noise acting | +-1.5 mV | -1.19 mV | ff_hot | extracted |
-| offset before trim (reported) | | 17.9 mV | ff_hot | extracted |
-| output DC level | 90 to 250 mV | 112.5 to 201.1 mV | ss_cold, ff_hot | extracted |
-| input 1 dB compression, 100 MHz | 120 mV min | 362 mV | ss_cold | extracted |
-| output minimum at 120 mV peak | 40 mV min | 65.4 mV | ss_cold | extracted |
-| trim LSB | 1.3 mV max | 1.03 mV | ff_hot | extracted |
+| step gain of the whole chain after calibration | -10 dB min | -6.17 dB | ss_cold | extracted |
+| midband gain | -10 dB min | -6.42 dB | ss_cold | extracted |
+| -3 dB bandwidth, worst of codes 0, 32 and 63, TAP alone | 2 GHz min | 2.18 GHz | ss_cold | extracted |
+| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 218.1 uV | ff_hot | extracted |
+| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 215.9 uV | ff_hot | schematic, signoff/noise_schematic.toml |
+| offset after calibration, noise acting | +-1.5 mV | -1.37 mV | ff_hot | extracted |
+| offset before trim (reported) | | -11.6 mV | ff_hot | extracted |
+| output DC level | 90 to 250 mV | 102.8 to 214.0 mV | ss_cold, ff_hot | extracted |
+| input 1 dB compression, 100 MHz | 120 mV min | 353 mV | ss_cold | extracted |
+| output minimum at 120 mV peak | 40 mV min | 57.7 mV | ss_cold | extracted |
+| trim LSB | 1.3 mV max | 1.07 mV | ff_hot | extracted |
 | calibration time after VDD at 90% | 2 us max | 1.23 us | all | extracted |
 | self-bias settled after VDD at 90% | 2 us max | 0 us | all | extracted |
-| supply current at tt | 12 mA max | 8.62 mA | tt | extracted |
-| common-mode rejection, 100 MHz (stretch) | 30 dB | 41.4 dB | ff_hot | extracted |
-| -3 dB bandwidth (stretch) | 3 GHz | 2.22 GHz, missed | ss_cold | extracted |
+| supply current at tt | 12 mA max | 8.69 mA | tt | extracted |
+| common-mode rejection, 100 MHz (stretch) | 30 dB | 42.9 dB | ff_hot | extracted |
+| -3 dB bandwidth (stretch) | 3 GHz | 2.18 GHz, missed | ss_cold | extracted |
 | comparator offset alone, at tt | +-3 mV | -0.8 mV | tt | schematic |
 | comparator noise, at its inputs (.noise estimate) | 300 uV max | 117.6 uV | ff_hot | schematic |
-| Verilog-A model midband gain against the transistors, both modes | 0.5 dB max | 0.0018 dB | ff_hot | model and extracted |
-| Verilog-A model bandwidth against the transistors, both modes | 2% max | 1.00% | ff_hot, mux | model and extracted |
+| Verilog-A model midband gain against the transistors, both modes | 0.5 dB max | 0.0020 dB | ss_cold | model and extracted |
+| Verilog-A model bandwidth against the transistors, both modes | 2% max | 0.76% | ff_hot | model and extracted |
 | RANGE after calibration, start-up and offset runs | 0 | 0 | all | extracted |
-| code A - B over the offset samples | -22..17, -24..19, -22..17 | -4..3, -2..4, -7..5 | tt, ss_cold, ff_hot | extracted |
-| mux mode: output DC level | 90 to 250 mV | 118.5 to 202.7 mV | ss_cold, ff_hot | extracted |
-| mux mode: midband gain | -10 dB min | -5.83 dB | ss_cold | extracted |
-| mux mode: -3 dB bandwidth, TAP alone | 2 GHz min | 2.23 GHz | ss_cold | extracted |
-| mux mode: step gain and supply current at tt | -10 dB min, 12 mA max | -5.51 dB, 8.80 mA | tt | extracted |
-| mux mode: offset after calibration, 3 samples | +-1.5 mV | +0.31 mV | tt | extracted |
-| offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | +0.51 mV, +0.51 mV | ff_hot | extracted |
-| substrate to input, per volt of local substrate | 0.5% max | 0.4999% | ss_cold | schematic, signoff/substrate.toml |
+| code A - B over the offset samples | -17..15, -20..18, -17..15 | -4..2, -2..4, -7..4 | tt, ss_cold, ff_hot | extracted |
+| mux mode: output DC level | 90 to 250 mV | 108.8 to 216.0 mV | ss_cold, ff_hot | extracted |
+| mux mode: midband gain | -10 dB min | -6.01 dB | ss_cold | extracted |
+| mux mode: -3 dB bandwidth, TAP alone | 2 GHz min | 2.19 GHz | ss_cold | extracted |
+| mux mode: step gain after start-up | -10 dB min | -5.77 dB | ss_cold | extracted |
+| mux mode: supply current at tt | 12 mA max | 8.85 mA | tt | extracted |
+| mux mode: offset after calibration, 3 samples | +-1.5 mV | -0.74 mV | ff_hot | extracted |
+| offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | +0.53 mV, +0.53 mV | ff_hot | extracted |
+| G1 - G2 during calibration with TAP at -0.3 V, a 250 mV 1 GHz tone, and both | +-0.15 mV | -0.036 mV | ff_hot | extracted |
+| supply rejection, 100 MHz and 1 GHz, codes 0, 32 and 63, 10 samples | 40 dB min | 25.98 dB, not met | ss_cold | extracted |
+| supply rejection, mux mode | 40 dB min | 26.00 dB, not met | ss_cold | extracted |
+| G1 - G2 in percent of a VDD ripple | 0.5% max | 0.19% | ff_hot | extracted |
+| substrate to input, per volt of local substrate | 0.5% max | 0.292% | ff_hot | schematic, signoff/substrate.toml |
+| substrate to input, mux mode | 0.5% max | 0.263% | ff_hot | schematic, signoff/substrate.toml |
 | failed checks of the logic bench | 0 max | 0 | | Icarus, RTL |
 | outputs unknown after reset | 0 max | 0 | | Icarus, RTL |
 | violations of the routed cal_ctrl | 0 max | 0 | | OpenROAD flow |
 | setup / hold slack, slow corner, 5% derate | 0 min | 0.187 / 0.364 ns | slow | OpenROAD flow |
 | setup / hold slack, fast corner, 5% derate | 0 min | 0.556 / 0.123 ns | fast | OpenROAD flow |
 
-No search ends at 0 or 63 in any run. The raw offset reaches 17.9 mV at
+No search ends at 0 or 63 in any run. The raw offset reaches -11.6 mV at
 ff_hot. The self-bias is within 10% of its final current before VDD
 reaches 90%, so the bias row reads 0 us. The trim span referred to the
-input is +-25.5 mV at tt, +-19.6 mV at ss_cold and +-32.4 mV at ff_hot,
+input is +-26.4 mV at tt, +-20.3 mV at ss_cold and +-33.8 mV at ff_hot,
 against the "about +-40 mV" of the specification, because the step
-follows the constant-gm bias. The substrate row is met with no margin
-(doc/substrate.rst). The bounds on A - B come from a fitting run on other
-seeds (doc/mismatch.rst).
+follows the constant-gm bias; it covers the raw offset and the
+comparator's by 5.04, 4.22 and 5.30 sigma (`make mismatch`,
+doc/mismatch.rst). The supply rejection misses its 40 dB at the end codes
+(doc/failures/supply_rejection.rst). The bounds on A - B come from a
+fitting run on other seeds (doc/mismatch.rst). The worst calibrated offset,
+-1.37 mV at ff_hot (sample 10), is 0.13 mV inside the limit.
 
 The skewed and crossed corners, run outside CI, are in doc/crossings.rst;
 the drift of the trimmed offset with temperature, also outside CI, is in the
@@ -101,7 +111,7 @@ and parts that are not built stand in signoff/pending, which CI prints.
 
 | Block | Size (um) | Row on the block alone | Configuration |
 |---|---|---|---|
-| sense_pair | 30.2 x 32.4 | follower gain 0.84 at ss_cold, 0.80 min | signoff/sense_pair.toml |
+| sense_pair | 30.2 x 33.3 | follower gain 0.843 at ss_cold, 0.80 min | signoff/sense_pair.toml |
 | self_bias | 39.5 x 15.4 | loop current 24 to 51 uA, 20 to 60 uA | signoff/self_bias.toml |
 | startup | 21.3 x 5.2 | bias start-up, 2 us max | signoff/startup.toml |
 | trim_dac | 41.6 x 28.2 | step linearity over 10 mismatch samples, +-0.5 LSB | signoff/trim_dac.toml |
@@ -112,24 +122,24 @@ in doc/layout.rst, with a picture of each block in doc/layout/.
 
 ### CPU time
 
-Measured with `time signoff sim signoff/proberail.toml BENCH --corner tt`
-(`--samples 0` for the offset bench) on this machine, one ngspice thread per
-run, with the logic in Verilator through d_cosim and the drawn blocks
-extracted:
+The CI run of commit 622a6d9 (`.ci/run` on a fresh clone, empty HOME, eight
+cores) took 77.8 CPU-min (user and system) and 13.0 minutes on the clock.
+Each run is one ngspice thread; the seconds below are each run's span in
+that CI run, from its log's creation to its last write, with the logic in
+Verilator through d_cosim and the drawn blocks extracted:
 
-| Bench | Simulated time | CPU time | Budget |
-|---|---|---|---|
-| startup, whole chain from a 1 us supply ramp | 2.35 us | 130 s | 5 min |
-| offset, one sample with the supply settled and noise acting | 1.5 us | 150 s (ff_hot) | 3 min |
-| model, block runs, fit and model runs at one corner | | about 50 s | |
-| logic, Icarus testbench and reset test | | about 1 s | |
-| flow, cal_ctrl through OpenROAD on two threads | | 257 s on the clock | |
+| Bench | Simulated time | Runs in CI | CPU s each | Budget each |
+|---|---|---|---|---|
+| offset, one sample with the supply settled and noise acting | 1.5 us | 39 | 53 to 63 | 3 min |
+| startup, whole chain from a 1 us supply ramp | 2.35 us | 6 | 91 to 97 | 5 min |
+| recal, re-calibration with a disturbed tap | 2.04 us | 2 | 87 to 144 | 5 min |
+| comparator, the comparator alone | 0.76 us | 13 | 29 to 33 | |
+| model, block runs, fit and model runs at one corner | | 3 | 57 to 61 | |
+| flow, cal_ctrl through OpenROAD on two threads | | 1 | 131 on the clock | |
 
-Most of a whole sign-off run goes into the 39 offset samples and the
-two re-calibration runs at ff_hot (215 to 370 CPU seconds each). The whole
-of CI (`.ci/run`, signoff on every core) on a fresh clone with an empty
-HOME took 26.0 minutes on the clock (1560 s), every configuration ending
-SIGNOFF PASS.
+The offset bench takes about half of the whole. The table of every bench
+and planted fault, how the tolerances and time steps were chosen, and what
+is left for the blocks still to be drawn are in doc/ci_budget.rst.
 
 ## Pins
 
