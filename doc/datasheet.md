@@ -139,8 +139,8 @@ code; when it falls the calibrated code returns. done stays high, and the
 tap stays connected.
 
 range rises when either search ends at code 0 or 63. The chain's offset
-then lies outside the trim span (+-19.6 mV referred to the input at
-ss_cold, +-25.5 mV at tt and +-32.4 mV at ff_hot), and the offset after
+then lies outside the trim span (+-20.3 mV referred to the input at
+ss_cold, +-26.4 mV at tt and +-33.8 mV at ff_hot), and the offset after
 calibration is not bounded.
 
 The cycle-by-cycle sequence is in doc/cal_ctrl.md.
@@ -153,39 +153,48 @@ their drawn layouts (capacitance only) and every other block from its
 schematic; "schematic" means every block from its schematic; "model" is the
 Verilog-A model. Unless another run is named, the figures come from the
 whole `signoff run` of each configuration in one `.ci/run` on a fresh
-clone on this machine, in which every configuration ended SIGNOFF PASS,
+clone on this machine (commit 622a6d9), in which every configuration ended
+SIGNOFF PASS but proberail, SIGNOFF OPEN on the two supply-rejection rows
+that signoff/pending lists,
 and give the worst value at each of the corners tt (1.2 V, 25 C), ss_cold
 (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 100 C). Figures are in pad mode
 unless the row says mux mode.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Midband differential gain, worst code | -10 dB min | -5.97 dB | -6.22 dB | -5.87 dB | extracted |
-| Midband differential gain, mux mode | -10 dB min | -5.71 dB | -5.83 dB | -5.64 dB | extracted |
-| -3 dB bandwidth, worst of codes 0, 32, 63, TAP alone | 2 GHz min | 2.67 GHz | 2.22 GHz | 3.15 GHz | extracted |
-| -3 dB bandwidth, mux mode | 2 GHz min | 2.68 GHz | 2.23 GHz | 3.16 GHz | extracted |
-| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 204.6 uV | 206.2 uV | 213.0 uV | extracted |
-| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 202.3 uV | 203.5 uV | 211.0 uV | schematic, signoff/noise_schematic.toml |
-| Offset after calibration, range of 10 samples, noise acting | +-1.5 mV | -0.54 to +0.57 mV | -0.56 to +0.64 mV | -1.19 to +0.98 mV | extracted |
-| Offset after calibration, mux mode, 3 samples | +-1.5 mV | +0.12 to +0.31 mV | -0.27 to +0.12 mV | +0.02 to +0.17 mV | extracted |
-| Output DC level, each pad, codes 0, 32 and 63 | 90 to 250 mV | 145.4 to 158.3 mV | 112.5 to 122.2 mV | 184.5 to 201.1 mV | extracted |
-| Output DC level, mux mode | 90 to 250 mV | 148.8 to 162.2 mV | 118.5 to 128.6 mV | 185.7 to 202.7 mV | extracted |
-| Input 1 dB compression, 100 MHz | 120 mV min | 482 mV | 362 mV | 558 mV | extracted |
-| Lowest output at 120 mV peak, 100 MHz | 40 mV min | 97.4 mV | 65.4 mV | 136.9 mV | extracted |
-| Trim step referred to the input | 1.3 mV max | 0.81 mV | 0.62 mV | 1.03 mV | extracted |
-| Trim span referred to the input (about +-40 mV in the specification) | | +-25.5 mV | +-19.6 mV | +-32.4 mV | extracted |
+| Midband differential gain, worst code | -10 dB min | -5.97 dB | -6.42 dB | -5.75 dB | extracted |
+| Midband differential gain, mux mode | -10 dB min | -5.69 dB | -6.01 dB | -5.51 dB | extracted |
+| -3 dB bandwidth, worst of codes 0, 32, 63, TAP alone | 2 GHz min | 2.55 GHz | 2.18 GHz | 2.94 GHz | extracted |
+| -3 dB bandwidth, mux mode | 2 GHz min | 2.57 GHz | 2.19 GHz | 2.95 GHz | extracted |
+| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 208.4 uV | 211.0 uV | 218.1 uV | extracted |
+| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 205.9 uV | 208.1 uV | 215.9 uV | schematic, signoff/noise_schematic.toml |
+| Offset after calibration, range of 10 samples, noise acting | +-1.5 mV | -0.54 to +0.08 mV | -0.34 to +0.46 mV | -1.37 to +0.61 mV | extracted |
+| Offset after calibration, mux mode, 3 samples | +-1.5 mV | -0.15 to +0.43 mV | -0.33 to +0.08 mV | -0.74 to +0.72 mV | extracted |
+| Offset before trim, range of 10 samples | | -7.4 to +4.6 mV | -4.3 to +3.8 mV | -11.6 to +6.9 mV | extracted |
+| Output DC level, each pad, codes 0, 32 and 63 | 90 to 250 mV | 145.5 to 158.9 mV | 102.8 to 112.6 mV | 196.4 to 214.0 mV | extracted |
+| Output DC level, mux mode | 90 to 250 mV | 149.2 to 163.0 mV | 108.8 to 119.0 mV | 198.0 to 216.0 mV | extracted |
+| Input 1 dB compression, 100 MHz | 120 mV min | 475 mV | 353 mV | 554 mV | extracted |
+| Lowest output at 120 mV peak, 100 MHz | 40 mV min | 98.1 mV | 57.7 mV | 149.0 mV | extracted |
+| Trim step referred to the input | 1.3 mV max | 0.84 mV | 0.65 mV | 1.07 mV | extracted |
+| Trim span referred to the input (about +-40 mV in the specification) | | +-26.4 mV | +-20.3 mV | +-33.8 mV | extracted |
 | Calibration done after VDD at 90% of a 1 us ramp | 2 us max | 1.23 us | 1.23 us | 1.23 us | extracted, logic in Verilator |
 | Self-bias settled within 10% after VDD at 90% | 2 us max | 0 us | 0 us | 0 us | extracted |
-| Gain of a 40 mV TAP step after calibration | -10 dB min | -5.78 dB | -6.00 dB | -5.71 dB | extracted, logic in Verilator |
-| Search codes A and B at start-up, RANGE | RANGE 0 | 31, 32, 0 | 31, 32, 0 | 31, 32, 0 | extracted, logic in Verilator |
-| Supply current after calibration | 12 mA max | 8.62 mA | | | extracted |
-| Supply current after calibration, mux mode | 12 mA max | 8.80 mA | | | extracted |
-| Offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | | | +0.51 mV, +0.51 mV | extracted, logic in Verilator |
-| Comparator noise at its inputs (.noise estimate) | | 87.9 uV | 69.1 uV | 117.6 uV | schematic |
-| Substrate to input, per volt of local substrate, worst code and frequency | | 0.442% | 0.4999% | 0.407% | schematic, signoff/substrate.toml |
-| Common-mode rejection at 100 MHz, worst of 10 samples (stretch) | 30 dB | 42.9 dB | 48.7 dB | 41.4 dB | extracted |
-| Model midband gain against the transistors, both modes | 0.5 dB max | 0.0018 dB | 0.0017 dB | 0.0018 dB | model and extracted |
-| Model bandwidth against the transistors, both modes | | 0.68% | 0.56% | 1.00% | model and extracted |
+| Gain of a 40 mV TAP step after calibration | -10 dB min | -5.77 dB | -6.17 dB | -5.60 dB | extracted, logic in Verilator |
+| Gain of a 40 mV TAP step after calibration, mux mode | -10 dB min | -5.49 dB | -5.77 dB | -5.35 dB | extracted, logic in Verilator |
+| RANGE after the power-up calibration, both modes | 0 | 0 | 0 | 0 | extracted, logic in Verilator |
+| Supply current after calibration | 12 mA max | 8.69 mA | | | extracted |
+| Supply current after calibration, mux mode | 12 mA max | 8.85 mA | | | extracted |
+| Offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | | | +0.53 mV, +0.53 mV | extracted, logic in Verilator |
+| Mean G1 - G2 with cal high, TAP at -0.3 V, a 250 mV 1 GHz tone, or both | +-0.15 mV | -0.002 mV | -0.001 mV | -0.036 mV | extracted |
+| Supply rejection, 100 MHz and 1 GHz, codes 0, 32, 63, 10 samples | 40 dB min | 26.8 dB | 26.0 dB | 27.2 dB | extracted, not met |
+| Supply rejection, mux mode | 40 dB min | 26.8 dB | 26.0 dB | 27.1 dB | extracted, not met |
+| G1 - G2 in percent of a VDD ripple, 10 samples | 0.5% max | 0.15% | 0.14% | 0.19% | extracted |
+| Comparator noise at its inputs (.noise estimate) | | 87.8 uV | 69.1 uV | 117.6 uV | schematic |
+| Substrate to input, per volt of local substrate, worst code and frequency | 0.5% max | 0.285% | 0.273% | 0.292% | schematic, signoff/substrate.toml |
+| Substrate to input, mux mode | 0.5% max | 0.258% | 0.257% | 0.263% | schematic, signoff/substrate.toml |
+| Common-mode rejection at 100 MHz, worst of 10 samples (stretch) | 30 dB | 48.0 dB | 48.7 dB | 42.9 dB | extracted |
+| Model midband gain against the transistors, both modes | 0.5 dB max | 0.0018 dB | 0.0020 dB | 0.0018 dB | model and extracted |
+| Model bandwidth against the transistors, both modes | | 0.56% | 0.51% | 0.76% | model and extracted |
 | Logic bench failures | 0 | 0 | | | Icarus, cal_ctrl RTL |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, cal_ctrl RTL |
 | Routed cal_ctrl: violations | 0 | 0 | | | OpenROAD flow |
@@ -195,7 +204,11 @@ unless the row says mux mode.
 The self-bias is within 10% of its final current before VDD reaches 90%,
 so its row reads 0 us. The bandwidth misses the 3 GHz stretch goal at
 tt and ss_cold. The trim span is short of the specification's +-40 mV
-because the step follows the constant-gm bias.
+because the step follows the constant-gm bias. The supply rejection misses
+its 40 dB at the end codes, where the trim current sets the two followers'
+gm apart and a VDD ripple that reaches both branches as common mode turns
+partly differential (doc/failures/supply_rejection.rst); at code 32 it
+reads 36.5 to 65.5 dB over the samples and corners.
 
 ## Offset and mismatch
 
@@ -318,9 +331,10 @@ and the code after the request was within one step of the first
 
 The PNGs are written by scripts/datasheet_plots.tcl (`make datasheet-png`)
 from the data files of a whole sign-off run and from the records of `make
-model-records`. The committed ones come from the run before the mux mode,
-the output path estimate and the T-switch, and were not drawn again; the
-gain curve at ss_cold sat at 2.29 GHz then, against 2.22 GHz now.
+model-records`. The gain, noise, compression, trim and start-up curves come
+from the CI run of commit 622a6d9. The transfer and DC-shift curves come
+from model records made before the mux mode, the output path estimate, the
+T-switch and the resized core, and were not drawn again.
 
 | Curve | Source |
 |---|---|
@@ -336,7 +350,7 @@ gain curve at ss_cold sat at 2.29 GHz then, against 2.22 GHz now.
 
 | Block | Size | Picture |
 |---|---|---|
-| sense_pair | 30.2 x 32.4 um | ![sense_pair](layout/sense_pair.png) |
+| sense_pair | 30.2 x 33.3 um | ![sense_pair](layout/sense_pair.png) |
 | self_bias | 39.5 x 15.4 um | ![self_bias](layout/self_bias.png) |
 | startup | 21.3 x 5.2 um | ![startup](layout/startup.png) |
 | trim_dac | 41.6 x 28.2 um | ![trim_dac](layout/trim_dac.png) |
@@ -353,13 +367,15 @@ figures come from their schematics with estimated wire loads.
   transient, so the offset and recal benches add one seeded current at one
   pad, sized from .noise of the chain and of a comparator held in its
   integration phase.
-- The pad-mode level at sf, 1.08 V, -20 C reads 88.8 mV with the output
-  path estimate, under the 90 mV of the specification; mux mode reads
-  90.8 mV there (doc/crossings.rst).
-- The bandwidth misses the 2.4 GHz design aim at ss_cold (2.22 GHz).
+- The level at the skew crossings leaves the 90 to 250 mV window: 88.2 mV
+  at sf, 1.08 V, -20 C (pad mode, code 0) and 252.2 mV at fs, 1.32 V,
+  100 C with the passives at bcs (mux mode, code 63) at nominal, and over
+  30 mismatch samples down to 78.4 mV and up to 266.7 mV (`make
+  level-window`, doc/crossings.rst).
+- The bandwidth misses the 2.4 GHz design aim at ss_cold (2.18 GHz).
+- The supply rejection misses 40 dB at the end codes (26.0 dB at worst).
 - The substrate figure comes from the schematic netlists with every body on
-  one node, through a stated estimate, and is met with no margin
-  (doc/substrate.rst).
+  one node, through a stated estimate (doc/substrate.rst).
 - The cell count of cal_ctrl above (439) is from the flow before the
   mux_mode input. The flow with it synthesised 415 cells before placement,
   52 of them registers (`make flow`, synth_stat), and its routed count was
