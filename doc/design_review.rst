@@ -408,3 +408,148 @@ the sign-off run is the whole ``signoff run`` of each configuration in CI.
        bias, which only start Newton (doc/failures/trim_operating_point.rst).
      - Every point converges at every corner; lsb_mv, span_mv and
        step_max_mv are the same to five digits at ss_cold.
+
+Review of the mux mode, the T-switch and the substrate
+------------------------------------------------------
+
+The IP with four blocks drawn and the mux mode built was reviewed a third
+time (findings 29 to 42 of that review). This table holds the findings that
+the core's margins answer; 36, 38, 39 and 42 concern the drawing of the
+remaining blocks and the macro and are answered with it. "Extracted" has the
+meaning above; the sign-off run is the whole ``signoff run`` of each
+configuration in the CI run named in doc/ci_budget.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Repair, or the reason for none
+     - Run and result
+   * - 29
+     - The reference copy of the T-switch had its gates on the rails while
+       the tap side's came from kit cells, so G1 - G2 carried 2.8% of a VDD
+       ripple at 1 GHz and the substrate reached G1 alone.
+     - The copy's gates are driven by a kit inverter and buffer of their
+       own (xiref, xbref in spice/proberail.spice) on the same supply, with
+       the same 15 fF wire estimates as the tap side's. A supply-rejection
+       bench (benches/psrr.sp) and three rows: psrr and psrr_mux (40 dB at
+       100 MHz and 1 GHz, codes 0, 32 and 63, 10 samples a corner) and
+       psrr_gates (G1 - G2 at most 0.5% of the ripple, the input switches'
+       half of what 40 dB allows). The planted fault ref_gates_rails puts
+       the copy's gates back on the rails.
+     - ``signoff run``: psrr 25.98 dB at worst (ss_cold, sample 5, code 0,
+       1 GHz), psrr_mux 26.00 dB, not met and listed in signoff/pending with
+       the cause (doc/failures/supply_rejection.rst, first attempt): the
+       ripple reaches S1 and S2 as common mode through the current sources,
+       and the end codes turn part of it differential. psrr_gates 0.195% at
+       worst (ff_hot), against 2.8% before at tt; ref_gates_rails read
+       2.83% at tt and the fault check of the sign-off run fails the row
+       with it.
+   * - 30
+     - The substrate bench's mux mode was silently pad mode.
+     - The bench takes mux from signoff's header alone; rows
+       substrate_input and substrate_input_mux; ``make
+       substrate-crossings`` runs both modes at sf, 1.08 V, -20 C and fs,
+       1.32 V, 100 C with the passives at bcs.
+     - Sign-off run of signoff/substrate.toml: 0.292% in pad mode and 0.263%
+       in mux mode at worst (ff_hot, code 63, 1 GHz); ``make
+       substrate-crossings``: 0.306% at sf, 1.08 V, -20 C and 0.287% at
+       fs_hot in pad mode, 0.261% and 0.263% in mux mode. The row read
+       0.4999% before, and mux mode was never run (doc/substrate.rst).
+   * - 31
+     - The followers' length draw set most of the raw offset, and the trim
+       span covered it by 3 to 4 sigma.
+     - Followers 49.2 by 0.16 um, current sources 233.75 by 0.35 um, output
+       follower 145 um, sense pair redrawn (doc/mismatch.rst, with the
+       table of the sizes tried).
+     - ``make mismatch`` (seeds 20001 to 20030, 30 samples a corner, both
+       modes): raw sigma 5.01, 4.54 and 5.86 mV at tt, ss_cold and ff_hot
+       (7.86, 5.25 and 10.87 before); coverage 5.04, 4.22 and 5.30, short
+       of 4.5 at ss_cold, where the span is narrowest; the choices that
+       would reach it cost the bandwidth or the offset row, and the
+       shortfall is listed (signoff/pending, trim_coverage). Every sample
+       within +-1.5 mV after calibration, the worst +1.45 mV (ff_hot, mux
+       mode).
+   * - 32
+     - Mux mode with the probe left on put about 7.3 mA through each
+       follower and its termination, sized for 5 mA, and read 2 dB low
+       with no flag.
+     - The termination switch MT in 24 fingers (0.3 mA a drain strip), RT
+       12 um wide for twice 7.3 mA, and the output path estimate stated
+       for twice 7.3 mA (49 contacts, 37 Via1, TopMetal1 4 um wide);
+       ``make probe-on`` gives the state's figures in the datasheet.
+     - ``make probe-on``: level 62.8 to 192.1 mV over tt, ss_cold, ff_hot,
+       sf_cold and fs_hot_rbcs, gain -8.76 to -6.76 dB (about 2 dB low),
+       supply current 19.54 mA at fs_hot_rbcs and 11.93 mA at tt; the
+       datasheet's table of output modes. The wider switch moved the
+       mux-mode gain at ss_cold from -5.833 to -5.819 dB (ac bench, scratch
+       run).
+   * - 33
+     - The level window at fs, 1.32 V, 100 C with the passives at bcs was
+       in no crossing run.
+     - sweeps/crossings.toml holds the corner (fs_hot_rbcs) in both modes;
+       ``make level-window`` runs 30 samples at it and at sf, 1.08 V,
+       -20 C; both stand in signoff/pending. The sizes of finding 31 place
+       the window's centre between the two crossings.
+     - ``make level-window``: at sf_cold 21 of 30 pad-mode samples under
+       90 mV (worst 78.4 mV) and 14 in mux mode (80.5 mV); at fs_hot_rbcs
+       17 pad-mode samples over 250 mV (263.2 mV) and 22 in mux mode
+       (266.7 mV); nominal 88.2 and 252.2 mV, 1.8 and 2.2 mV outside the
+       window (doc/crossings.rst). Both listed.
+   * - 34
+     - The re-calibration rows passed a weak shunt, since the judged offset
+       moves only when a code does.
+     - A gate-shift bench (benches/gate_shift.sp): CAL held high at code 32
+       and no logic, G1 - G2 averaged over 100 to 400 ns with TAP at
+       -0.3 V, with a 250 mV 1 GHz tone, and with both. The row gate_shift
+       bounds it at +-0.15 mV at every corner, the part of the offset
+       row's 1.5 mV that one step, the DNL and the asymmetry of the
+       searches (1.35 mV) leave. tap_shunt_gate is aimed at it; the
+       re-calibration rows' reasons were written again.
+     - Sign-off run: -0.036 mV at worst (ff_hot, TAP low and tone together),
+       a quarter of the bound. A shunt of a tenth of the width (0.8 um)
+       read -0.164 mV at tt and -13.8 mV at ff_hot and fails; the shunt's
+       gate on VSS (tap_shunt_gate) reads -9.97 mV at tt, and the fault
+       check fails gate_shift_tt with it (doc/cal_ctrl.md).
+   * - 35
+     - Rows out of date: the cal_spread bounds, the mux start-up rows at tt
+       only, and pending without the parts not yet built.
+     - cal_spread bounds refitted on this netlist from seeds that the
+       sign-off run does not use, with the commit and seeds beside the
+       rows; function_mux and cal_range_startup_mux at every corner;
+       signoff/pending lists out_buffer, the comparator, the input
+       switches and the swap switches as not drawn, the macro, its LEF and
+       proberail_top.
+     - ``make mismatch`` gives bounds -17 to +15, -20 to +18 and -17 to +15
+       codes (were -22 to +17, -24 to +19, -22 to +17), recorded with commit
+       ebbf347 and seeds 20001 to 20030 beside the rows; the sign-off run on
+       seeds 1 to 10 reads -4 to +2, -2 to +4 and -7 to +4. function_mux and
+       cal_range_startup_mux: -5.49, -5.77 and -5.35 dB, RANGE 0, at tt,
+       ss_cold and ff_hot.
+   * - 37, 41
+     - CI spent 164 CPU-min, three quarters in the offset runs, with no
+       room for the drawn blocks and the macro.
+     - A tolerance per transient bench where a run at every corner moves
+       no judged figure by a tenth of its margin, each fault aimed at a
+       short bench, and a CPU table per bench (doc/ci_budget.rst).
+     - CI run of commit 622a6d9: 77.8 CPU-min and 13.0 min on 8 cores (164
+       CPU-min before, and 32 min on the clock with two review runs beside
+       it). Offset, start-up, re-calibration and
+       comparator decks at reltol 1e-3, p1db and gate-shift steps, and the
+       noise fixtures out of the long runs, each compared at every corner
+       with no judged figure moved by a thousandth of its margin;
+       comparator_polarity aimed at comparator_decisions and tap_shunt_gate
+       at gate_shift_tt (doc/ci_budget.rst, with the table per bench).
+   * - 40
+     - No bandwidth reserve on S1 for the drawing still to come.
+     - The sizes of finding 31 win back the bandwidth on S1's own loads,
+       not on follower current.
+     - Sign-off run: 2.178 GHz in pad mode and 2.192 GHz in mux mode at
+       ss_cold (worst of codes 0, 32 and 63). S1 carries about 4.4 fF per
+       1% of bandwidth (10 fF added to the S1 estimate took 2.176 to
+       2.127 GHz), so the reserve over the specification's 2 GHz is about
+       37 fF, more than the 25 fF that out_buffer's gate wiring and the
+       macro's route need, and the margin over 2.15 GHz about 5 fF
+       (doc/mismatch.rst, with the table of the sizes tried).
