@@ -425,6 +425,10 @@ signoff/pending lists):
    * - CI run of commit 622a6d9
      - 4635.1 + 32.2 s = 77.8 min
      - 782.1 s = 13.0 min
+   * - the same work again, commit 0f1e715 (text of the docs and of
+       signoff/pending changed)
+     - 5516.0 + 40.2 s = 92.6 min
+     - 914.3 s = 15.2 min
    * - the same before the steps and noise fixtures, commit 37843b3
      - 6324.7 + 40.1 s = 106.1 min
      - 1010.9 s = 16.8 min
@@ -432,18 +436,20 @@ signoff/pending lists):
      - 5617.4 + 32.2 s = 94.2 min
      - 929.5 s = 15.5 min
 
-Of the 77.8 CPU-min, the benches take about 71 min and the planted faults
+Of the 77.8 CPU-min of commit 622a6d9, the benches take about 71 min and the planted faults
 about 7 min (the tables above, by run spans); the build, the tests, DRC,
 LVS and extraction of the four drawn blocks take the rest, about 1 to 2
 min. The offset bench is still half of the whole.
 
-The two earlier runs differ from each other by more than the change
-between them: the same offset run took 77 s in one and 90 s in the other,
-with nothing else of ours on the machine, so the machine's speed under a
-full load moves by about 15% from run to run. The budget is therefore
-kept with that much in hand: 77.8 CPU-min leaves 22 of the 100, and
-13.0 min on the clock leaves 7 of the 20. On two cores the same work takes
-about 39 min on the clock, inside CI's 120.
+The runs differ by more than the changes between them. The same work took
+77.8 CPU-min at 622a6d9 and 92.6 CPU-min at 0f1e715, every bench about
+19% slower in the second (offset runs 53 to 63 s, then 58 to 79 s), and
+the first two rows moved the wrong way for the same reason (offset runs of
+77 s, then 90 s), with nothing else of ours on the machine. The machine's
+speed under a full load moves by about 20% from run to run, so the budget
+is read at the slower speed: 92.6 CPU-min leaves 7 of the 100, and
+15.2 min on the clock leaves 5 of the 20. On two cores the same work takes
+about 46 min on the clock, inside CI's 120.
 
 What the drawn blocks and the macro must fit in: four block
 configurations like the four drawn today (each under 20 CPU s with its
@@ -451,8 +457,10 @@ DRC, LVS and extraction), and the chain's transient benches on eight
 extracted blocks in place of four. The extraction adds nodes and
 capacitors to the same devices, so a run's time grows by the share of
 its nodes that the drawing adds; at 20% more a run the offset, start-up,
-comparator and re-calibration benches add about 12 CPU-min, which leaves
-about 10 for the macro's own checks.
+comparator and re-calibration benches add about 12 CPU-min at the faster
+speed and 14 at the slower. That does not fit in the 7 CPU-min left at the
+slower speed, and the macro's own checks come on top, so the room for the
+drawing is listed in signoff/pending (ci_room).
 
 Reading the CPU from a run
 --------------------------
