@@ -41,7 +41,10 @@ xloadr VDD OUTR VSS pad_load
 save v(vdd) v(outt) v(outr) v(done) v(range) i(vsup) v(xdut.xbias.sr) v(xdut.vbp)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
-tran 100p 2.35u
+* Steps of at most 1 ns between the edges, which the simulator resolves on
+* its own; 100 ps steps took half as long again for the same figures
+* (CI budget note).
+tran 1n 2.35u
 
 * TIMES FROM VDD AT 90%
 meas tran vdd_end find v(vdd) at=2.1u

@@ -148,7 +148,14 @@ Where the tolerance does not set the steps, the deck's maximum step does.
 The p1db bench took steps of at most 10 ps, 1000 a period of its 100 MHz
 tone, and now takes 20 ps; the gate-shift bench held 50 ps steps in all
 three of its cases, and now holds them only while the 1 GHz tone is on,
-and lets the simulator choose its steps while TAP sits at -0.3 V. Run as
+and lets the simulator choose its steps while TAP sits at -0.3 V. The
+start-up bench took steps of at most 100 ps over its 2.35 us and now
+takes 1 ns, as the offset bench does; the clock and comparator edges set
+its steps where they matter. Its comparison ran later, on commit
+ff60316, with both modes in one command and eleven other runs on the
+machine: step gain, calibration time, bias time, supply current, both
+search codes and RANGE were the same to five digits in both modes at all
+three corners. Run as
 above at the three corners, on the netlists of commit ebbf347 (``signoff sim
 ... BENCH --corner CORNER --samples 0 -j 1``), every printed figure of both
 benches was the same to five digits (compression 475, 353.06 and
@@ -164,6 +171,8 @@ benches was the same to five digits (compression 475, 353.06 and
      - 85 / 42, 86 / 41, 84 / 40
    * - gate_shift
      - 74 / 49, 65 / 46, 78 / 50
+   * - startup, both modes
+     - 235 / 157, 225 / 159, 242 / 159
 
 Noise fixtures out of the long runs
 -----------------------------------
