@@ -438,6 +438,12 @@ signoff/pending lists):
        signoff/pending changed)
      - 5516.0 + 40.2 s = 92.6 min
      - 914.3 s = 15.2 min
+   * - the same work again, commit ff60316 (text only)
+     - 5861.5 + 48.6 s = 98.5 min
+     - 1001.8 s = 16.7 min
+   * - with the start-up bench's 1 ns steps, commit e306b97
+     - 6160.2 + 55.0 s = 103.6 min
+     - 1064.9 s = 17.7 min
    * - the same before the steps and noise fixtures, commit 37843b3
      - 6324.7 + 40.1 s = 106.1 min
      - 1010.9 s = 16.8 min
@@ -451,14 +457,18 @@ LVS and extraction of the four drawn blocks take the rest, about 1 to 2
 min. The offset bench is still half of the whole.
 
 The runs differ by more than the changes between them. The same work took
-77.8 CPU-min at 622a6d9 and 92.6 CPU-min at 0f1e715, every bench about
-19% slower in the second (offset runs 53 to 63 s, then 58 to 79 s), and
-the first two rows moved the wrong way for the same reason (offset runs of
-77 s, then 90 s), with nothing else of ours on the machine. The machine's
-speed under a full load moves by about 20% from run to run, so the budget
-is read at the slower speed: 92.6 CPU-min leaves 7 of the 100, and
-15.2 min on the clock leaves 5 of the 20. On two cores the same work takes
-about 46 min on the clock, inside CI's 120.
+77.8 CPU-min at 622a6d9, 92.6 at 0f1e715 and 98.5 at ff60316, every bench
+slower in each later run (offset runs of 53 to 63 s, then 58 to 79 s, then
+62 to 80 s), with nothing else of ours on the machine; the runs of b1cf2f6
+and 37843b3 moved the wrong way for the same reason. The start-up bench's longer steps
+took its six runs from 654 to 521 CPU s, and the run of e306b97 still
+read 103.6 CPU-min, its offset runs at 67 to 102 s. One offset run alone on
+the machine took 54 CPU s at one time of this session and 72 s at another.
+The machine's speed under a full load thus moved by about a third over
+the session, and at its slowest CI does not stay under the 100 CPU-min,
+though it stays under 20 min on the clock (17.7 min) and, on two cores,
+at about 52 min inside CI's 120. signoff/pending lists the budget
+(ci_room).
 
 What the drawn blocks and the macro must fit in: four block
 configurations like the four drawn today (each under 20 CPU s with its
@@ -467,9 +477,10 @@ extracted blocks in place of four. The extraction adds nodes and
 capacitors to the same devices, so a run's time grows by the share of
 its nodes that the drawing adds; at 20% more a run the offset, start-up,
 comparator and re-calibration benches add about 12 CPU-min at the faster
-speed and 14 at the slower. That does not fit in the 7 CPU-min left at the
-slower speed, and the macro's own checks come on top, so the room for the
-drawing is listed in signoff/pending (ci_room).
+speed and 14 at the slower. At the slower speeds there is no room for that,
+and the macro's own checks come on top, so the room for the drawing is
+listed in signoff/pending (ci_room) with the budget itself. The offset
+bench is the half of CI where a saving would count.
 
 Reading the CPU from a run
 --------------------------

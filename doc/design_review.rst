@@ -534,8 +534,10 @@ configuration in the CI run named in doc/ci_budget.rst.
      - A tolerance per transient bench where a run at every corner moves
        no judged figure by a tenth of its margin, each fault aimed at a
        short bench, and a CPU table per bench (doc/ci_budget.rst).
-     - CI run of commit 622a6d9: 77.8 CPU-min and 13.0 min on 8 cores, and
-       92.6 CPU-min and 15.2 min for the same work at 0f1e715 (164
+     - CI run of commit 622a6d9: 77.8 CPU-min and 13.0 min on 8 cores; later
+       runs of nearly the same work read up to 103.6 CPU-min and 17.7 min
+       (e306b97) as the machine slowed, over the budget, which
+       signoff/pending lists (ci_room) (164
        CPU-min before, and 32 min on the clock with two review runs beside
        it). Offset, start-up, re-calibration and
        comparator decks at reltol 1e-3, p1db and gate-shift steps, and the

@@ -123,9 +123,11 @@ in doc/layout.rst, with a picture of each block in doc/layout/.
 ### CPU time
 
 The CI run of commit 622a6d9 (`.ci/run` on a fresh clone, empty HOME, eight
-cores) took 77.8 CPU-min (user and system) and 13.0 minutes on the clock;
-the same work at commit 0f1e715 took 92.6 CPU-min and 15.2 minutes, since
-the machine's speed under load moves by about 20% between runs.
+cores) took 77.8 CPU-min (user and system) and 13.0 minutes on the clock.
+Later runs of nearly the same work took up to 103.6 CPU-min and 17.7
+minutes (commit e306b97), as the machine's speed under load fell by about
+a third over the day; the 100 CPU-min budget is then exceeded, and
+signoff/pending lists it (ci_room).
 Each run is one ngspice thread; the seconds below are each run's span in
 that CI run, from its log's creation to its last write, with the logic in
 Verilator through d_cosim and the drawn blocks extracted:
