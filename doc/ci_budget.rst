@@ -444,6 +444,9 @@ signoff/pending lists):
    * - with the start-up bench's 1 ns steps, commit e306b97
      - 6160.2 + 55.0 s = 103.6 min
      - 1064.9 s = 17.7 min
+   * - the same work again, commit 3a24406 (text only)
+     - 6094.3 + 54.5 s = 102.5 min
+     - 1023.3 s = 17.1 min
    * - the same before the steps and noise fixtures, commit 37843b3
      - 6324.7 + 40.1 s = 106.1 min
      - 1010.9 s = 16.8 min
