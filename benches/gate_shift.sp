@@ -25,7 +25,7 @@ let case_peak[1] = 0.25
 let case_offset[2] = -0.3
 let case_peak[2] = 0.25
 
-save v(xdut.g1) v(xdut.g2) v(tap)
+save v(xdut.xana.g1) v(xdut.xana.g2) v(tap)
 foreach index 0 1 2
   let offset = const.case_offset[$index]
   let peak = const.case_peak[$index]
@@ -37,9 +37,9 @@ foreach index 0 1 2
   else
     tran 1n 400n
   end
-  let gate_diff = v(xdut.g1) - v(xdut.g2)
+  let gate_diff = v(xdut.xana.g1) - v(xdut.xana.g2)
   meas tran gate_shift avg gate_diff from=100n to=400n
-  meas tran gate_mean avg v(xdut.g1) from=100n to=400n
+  meas tran gate_mean avg v(xdut.xana.g1) from=100n to=400n
   meas tran tap_low min v(tap) from=100n to=400n
   meas tran tap_high max v(tap) from=100n to=400n
   let gate_shift_mv = gate_shift*1e3

@@ -14,24 +14,24 @@ rref REF_S REF 25 noisy=0
 noise v(outt, outr) vtap dec 40 1meg 2g 1
 setplot noise2
 * A device's total carries a trailing space in its name, hence the quotes.
-let share_m1_uv = "inoise_total_n.xdut.xpair.xm1.nsg13_lv_pmos "*1e6
-let share_m2_uv = "inoise_total_n.xdut.xpair.xm2.nsg13_lv_pmos "*1e6
-let share_m3_uv = "inoise_total_n.xdut.xpair.xm3.nsg13_lv_pmos "*1e6
-let share_m4_uv = "inoise_total_n.xdut.xpair.xm4.nsg13_lv_pmos "*1e6
-let share_buffers_uv = 1e6*sqrt("inoise_total_n.xdut.xbuft.xmb.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xbufr.xmb.nsg13_lv_nmos "^2)
-let share_input_switches_uv = 1e6*sqrt("inoise_total_n.xdut.xin.xmst1.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmst2.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsh.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsr1.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsr2.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsrh.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xin.xmsc.nsg13_lv_nmos "^2)
-let dac_u = "inoise_total_n.xdut.xdac.xmu0.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmu1.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmu2.nsg13_lv_pmos "^2
-let dac_u = dac_u + "inoise_total_n.xdut.xdac.xmu3.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmu4.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmu5.nsg13_lv_pmos "^2
-let dac_u = dac_u + "inoise_total_n.xdut.xdac.xmuc.nsg13_lv_pmos "^2
+let share_m1_uv = "inoise_total_n.xdut.xana.xpair.xm1.nsg13_lv_pmos "*1e6
+let share_m2_uv = "inoise_total_n.xdut.xana.xpair.xm2.nsg13_lv_pmos "*1e6
+let share_m3_uv = "inoise_total_n.xdut.xana.xpair.xm3.nsg13_lv_pmos "*1e6
+let share_m4_uv = "inoise_total_n.xdut.xana.xpair.xm4.nsg13_lv_pmos "*1e6
+let share_buffers_uv = 1e6*sqrt("inoise_total_n.xdut.xana.xbuft.xmb.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xana.xbufr.xmb.nsg13_lv_nmos "^2)
+let share_input_switches_uv = 1e6*sqrt("inoise_total_n.xdut.xana.xin.xmst1.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xana.xin.xmst2.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xana.xin.xmsh.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xana.xin.xmsr1.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xana.xin.xmsr2.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xana.xin.xmsrh.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xana.xin.xmsc.nsg13_lv_nmos "^2)
+let dac_u = "inoise_total_n.xdut.xana.xdac.xmu0.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmu1.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmu2.nsg13_lv_pmos "^2
+let dac_u = dac_u + "inoise_total_n.xdut.xana.xdac.xmu3.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmu4.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmu5.nsg13_lv_pmos "^2
+let dac_u = dac_u + "inoise_total_n.xdut.xana.xdac.xmuc.nsg13_lv_pmos "^2
 let share_dac_units_uv = 1e6*sqrt(dac_u)
-let dac_s = "inoise_total_n.xdut.xdac.xma0.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xma1.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xma2.nsg13_lv_pmos "^2
-let dac_s = dac_s + "inoise_total_n.xdut.xdac.xma3.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xma4.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xma5.nsg13_lv_pmos "^2
-let dac_s = dac_s + "inoise_total_n.xdut.xdac.xmk0.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmk1.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmk2.nsg13_lv_pmos "^2
-let dac_s = dac_s + "inoise_total_n.xdut.xdac.xmk3.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmk4.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmk5.nsg13_lv_pmos "^2
-let dac_s = dac_s + "inoise_total_n.xdut.xdac.xmac.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xdac.xmkc.nsg13_lv_pmos "^2
+let dac_s = "inoise_total_n.xdut.xana.xdac.xma0.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xma1.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xma2.nsg13_lv_pmos "^2
+let dac_s = dac_s + "inoise_total_n.xdut.xana.xdac.xma3.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xma4.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xma5.nsg13_lv_pmos "^2
+let dac_s = dac_s + "inoise_total_n.xdut.xana.xdac.xmk0.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmk1.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmk2.nsg13_lv_pmos "^2
+let dac_s = dac_s + "inoise_total_n.xdut.xana.xdac.xmk3.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmk4.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmk5.nsg13_lv_pmos "^2
+let dac_s = dac_s + "inoise_total_n.xdut.xana.xdac.xmac.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xdac.xmkc.nsg13_lv_pmos "^2
 let share_dac_switches_uv = 1e6*sqrt(dac_s)
-let bias = "inoise_total_n.xdut.xbias.xm5.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xbias.xm6.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xbias.xm7.nsg13_lv_nmos "^2
-let bias = bias + "inoise_total_n.xdut.xbias.xm8.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xbias.xr1.nr1 "^2
+let bias = "inoise_total_n.xdut.xana.xbias.xm5.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xbias.xm6.nsg13_lv_pmos "^2 + "inoise_total_n.xdut.xana.xbias.xm7.nsg13_lv_nmos "^2
+let bias = bias + "inoise_total_n.xdut.xana.xbias.xm8.nsg13_lv_nmos "^2 + "inoise_total_n.xdut.xana.xbias.xr1.nr1 "^2
 let share_bias_uv = 1e6*sqrt(bias)
 let listed = share_m1_uv^2 + share_m2_uv^2 + share_m3_uv^2 + share_m4_uv^2 + share_buffers_uv^2
 let listed = listed + share_input_switches_uv^2 + share_dac_units_uv^2 + share_dac_switches_uv^2 + share_bias_uv^2

@@ -31,7 +31,7 @@ foreach trim_code 0 32 63
     let ripple_out = mag(v(outt) - v(outr))
     let tap_gain = {$tap_plot}.gain
     let psrr_db = 20*log10(tap_gain/ripple_out)
-    let gate_ripple_pct = 100*mag(v(xdut.g1) - v(xdut.g2))
+    let gate_ripple_pct = 100*mag(v(xdut.xana.g1) - v(xdut.xana.g2))
     let frequency_mhz = $frequency/1e6
     echo code $trim_code
     print frequency_mhz psrr_db gate_ripple_pct

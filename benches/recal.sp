@@ -86,7 +86,7 @@ let tone_on = op1.tone_level ne 0
 
 save v(vdd) v(outt) v(outr) v(done) v(cal) v(cmp_en) v(recal) v(override_en)
 + v(override5) v(override4) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(a5)
-+ v(tap) v(xdut.g1) v(xdut.g2)
++ v(tap) v(xdut.xana.g1) v(xdut.xana.g2)
 * Steps of at most 1 ns between the edges, which the simulator resolves on its
 * own. A tone on the tap needs 20 steps a period, which the source does not
 * ask for by itself.
@@ -165,7 +165,7 @@ let offset_second_mv = diff_second/gain*1e3
 
 * GATES DURING THE RE-CALIBRATION
 * From the start of search A to the last decision of search B
-let gate_diff = v(xdut.g1) - v(xdut.g2)
+let gate_diff = v(xdut.xana.g1) - v(xdut.xana.g2)
 meas tran gate_shift avg gate_diff from=1.465u to=1.985u
 meas tran tap_low min v(tap) from=1.465u to=1.985u
 meas tran tap_high max v(tap) from=1.465u to=1.985u

@@ -38,7 +38,7 @@ xloadr VDD OUTR VSS pad_load
 .options reltol=1e-3
 
 .control
-save v(vdd) v(outt) v(outr) v(done) v(range) i(vsup) v(xdut.xbias.sr) v(xdut.vbp)
+save v(vdd) v(outt) v(outr) v(done) v(range) i(vsup) v(xdut.xana.xbias.sr) v(xdut.xana.vbp)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 * Steps of at most 1 ns between the edges, which the simulator resolves on
@@ -55,7 +55,7 @@ meas tran t_done when v(done)=$&vdd_half rise=1
 let cal_done_us = (t_done - t90)*1e6
 
 * Bias current is read across the loop resistor, 3.2 kohm of rppd.
-let ir = v(vdd) - v(xdut.xbias.sr)
+let ir = v(vdd) - v(xdut.xana.xbias.sr)
 meas tran ir_final avg ir from=2.1u to=2.2u
 let bias_error = abs(ir/ir_final - 1)
 meas tran t_bias when bias_error=0.1 fall=last

@@ -402,7 +402,7 @@ Planted faults
 --------------
 
 ``tests/faults/term_inverted.patch`` puts an inverter (sg13g2_inv_2) in
-place of the buffer that drives TERM in the top level. The termination of
+place of the buffer that drives MUX_BUF, the gates of the terminations, in the top level. The termination of
 each output is then on in pad mode, beside the 50 ohm probe, and off in
 mux mode, where the pad is open. The block runs drive out_buffer's
 termination themselves and do not see it, so the model keeps its fit while

@@ -333,9 +333,9 @@ The reference copy of the T-switch kept its gates on the rails while the
 tap side's gates were driven by kit cells with their wire estimates. The
 cells' bodies and the wires reach the substrate, so the substrate moved G1
 and not G2. The reference copy now takes its series gates from a kit
-inverter (``REFON_B1``) and its shunt gate from a kit buffer
-(``REFSH_B1``), each with the same 15 fF wire estimate as ``CAL_B1`` and
-``CALB_B1``. The bench moves the bodies and wire estimates of both pairs of
+inverter (``REF_ON``) and its shunt gate from a kit buffer
+(``REF_SHUNT``), each with the same 15 fF wire estimate as ``CAL_BUF`` and
+``CAL_N``. The bench moves the bodies and wire estimates of both pairs of
 cells.
 
 The core was then resized (followers 49.2 by 0.16 um, current sources

@@ -242,25 +242,18 @@ C {lab_pin.sym} 2680 -30 0 0 {name=l161 lab=QB}
 C {lab_pin.sym} 2720 -60 0 0 {name=l162 lab=DEC}
 C {lab_pin.sym} 2720 0 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 2720 -30 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2850 -100 0 0 {name=Cwire_dec model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2850 -130 0 0 {name=l165 lab=DEC}
 C {lab_pin.sym} 2850 -70 0 0 {name=l166 lab=VSS}
 T {wire estimates: the pair array spans about 60 um} 300 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 180 0 0 {name=Cwire_xp model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 320 150 0 0 {name=l167 lab=XP}
 C {lab_pin.sym} 320 210 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 440 180 0 0 {name=Cwire_xn model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 440 150 0 0 {name=l169 lab=XN}
 C {lab_pin.sym} 440 210 0 0 {name=l170 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 180 0 0 {name=Cwire_tail model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 560 150 0 0 {name=l171 lab=TAIL}
 C {lab_pin.sym} 560 210 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 180 0 0 {name=Cwire_outp model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 680 150 0 0 {name=l173 lab=OUTP}
 C {lab_pin.sym} 680 210 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 180 0 0 {name=Cwire_outn model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 800 150 0 0 {name=l175 lab=OUTN}
 C {lab_pin.sym} 800 210 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 920 180 0 0 {name=Cwire_clk model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 920 150 0 0 {name=l177 lab=CLK_BUF}
 C {lab_pin.sym} 920 210 0 0 {name=l178 lab=VSS}

@@ -62,9 +62,7 @@ C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=CAL}
 C {lab_pin.sym} 420 -230 0 0 {name=l10 lab=G1}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=G2}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=Cwire_g1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l13 lab=G1}
 C {lab_pin.sym} 600 -170 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=Cwire_g2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 0 {name=l15 lab=G2}
 C {lab_pin.sym} 700 -170 0 0 {name=l16 lab=VSS}

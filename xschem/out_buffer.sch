@@ -15,7 +15,6 @@ C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=OUT}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 -200 0 0 {name=Cwire_out model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l5 lab=OUT}
 C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=VSS}
 T {mux-mode termination, 50 ohm with the switch at tt; 12 um carries 14.4 mA, twice the 7.3 mA of a follower with the probe left on at fs_hot} 400 -360 0 0 0.2 0.2 {}

@@ -9,8 +9,8 @@ vgnd VSS 0 0
 * The deck that includes this sets level, the sense pair's output at code 32.
 vin S1 VSS dc {level} ac 1
 vmux MUX VSS {mux*vdd}
-xbterm TERM MUX VDD VSS sg13g2_buf_2
+xbterm MUX_BUF MUX VDD VSS sg13g2_buf_2
 
 * BUFFER AND PAD LOAD
-xbuft VDD VSS S1 OUTT_B TERM out_buffer
+xbuft VDD VSS S1 OUTT_PIN MUX_BUF out_buffer
 xloadt VDD OUTT VSS pad_load

@@ -253,7 +253,7 @@ proc signoff_settings {who} {
 # Rparasitic, ddnwpsub) in the subcircuit proberail of the top level whose
 # nodes are all among nets, so that a block run carries the loads that the
 # top level puts on its nets.
-proc top_level_estimates {path nets} {
+proc top_level_estimates {path nets {subcircuit proberail}} {
     if {![file exists $path]} {
         error "top_level_estimates: $path does not exist"
     }
@@ -268,7 +268,7 @@ proc top_level_estimates {path nets} {
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $fields 0]]
-        if {$keyword eq ".subckt" && [string tolower [lindex $fields 1]] eq "proberail"} {
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $fields 1] $subcircuit]} {
             set inside 1
             set found 1
             continue
@@ -305,7 +305,7 @@ proc top_level_estimates {path nets} {
         }
     }
     if {!$found} {
-        error "top_level_estimates: $path has no subcircuit proberail"
+        error "top_level_estimates: $path has no subcircuit $subcircuit"
     }
     return $lines
 }

@@ -6,6 +6,7 @@ source [file join $script_dir decks.tcl]
 set root [pwd]
 lassign [signoff_settings "model bench"] work corner header netlist
 set top_level [file join $root spice proberail.spice]
+set top_wires [file join $root spice wire_estimates.spice]
 
 # Pad mode has the 50 ohm probe on each output; mux mode opens the pad and
 # switches in the termination.
@@ -47,8 +48,9 @@ rref REF_S REF 25
 # and both buffers into their loads, with the top level's estimates on
 # those nets. Pad mode gives the sense stage; mux mode only its supply
 # current.
-set sense_nets {VDD VSS TAP REF G1 G2 CAL_B1 CALB_B1 REFON_B1 REFSH_B1 VBP NB S1 S2 OUTT_B OUTR_B OUTT OUTR TERM}
-set sense_estimates [join [top_level_estimates $top_level $sense_nets] \n]
+set sense_nets {VDD VSS TAP REF G1 G2 CAL_BUF CAL_N REF_ON REF_SHUNT VBP NB S1 S2 OUTT_PIN OUTR_PIN OUTT OUTR MUX_BUF}
+set sense_estimates [join [concat [top_level_estimates $top_level $sense_nets] \
+    [top_level_estimates $top_wires $sense_nets block_wires]] \n]
 foreach mode $modes {
     set body ".param mux=[dict get $mux_value $mode]\n$sense_estimates\n$tap_sources"
     set control [string map [list @LOAD@ [dict get $load $mode]] {
@@ -115,7 +117,9 @@ set sense_high [::tcl::mathfunc::max {*}$sense_first {*}$sense_second]
 # BUFFER RUNS
 # One buffer driven at the sense pair's output level, into the mode's load
 # through the output path estimate.
-set buffer_estimates [join [top_level_estimates $top_level {VDD VSS S1 OUTT_B OUTT TERM}] \n]
+set buffer_nets {VDD VSS S1 OUTT_PIN OUTT MUX_BUF}
+set buffer_estimates [join [concat [top_level_estimates $top_level $buffer_nets] \
+    [top_level_estimates $top_wires $buffer_nets block_wires]] \n]
 foreach mode $modes {
     set level [dict get $sense $mode sense_level]
     set body ".param mux=[dict get $mux_value $mode]\n.param level=$level\n$buffer_estimates\n"

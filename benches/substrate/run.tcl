@@ -12,6 +12,8 @@ set frequencies 2
 # The bench around them, the pad loads included, is not.
 set leaves [inline_file $root $netlist]
 set text "$leaves\n[inline_file $root [file join $root benches chain_static.spice]]"
+# The leaves run from their schematics, so their wire estimates are attached.
+append text "\n[inline_file $root [file join $root spice schematic_side.spice]]"
 set kit [lsearch -all -inline -glob [undefinedModels $text] sg13g2_*]
 if {[llength $kit] == 0} {
     error "substrate bench: the top level uses no kit cell"
@@ -20,12 +22,12 @@ set handle [open [stdcell_netlist]]
 set library [read $handle]
 close $handle
 append text "\n[librarySubcircuits $library $kit]"
-set cells [concat proberail [subcircuitNames $leaves] $kit]
+set cells [concat proberail proberail_analog block_wires leaf_wires [subcircuitNames $leaves] $kit]
 lassign [carrySubstrate $text $cells VSS substrate] rewritten carried
 
 # The buffers' bodies carry most of the coupling, so the run stops if any
 # of these kinds of terminal was not found.
-set required [list {out_buffer sg13_lv_nmos} {out_buffer rppd} {proberail ddnwpsub}]
+set required [list {out_buffer sg13_lv_nmos} {out_buffer rppd} {proberail ddnwpsub} {block_wires cparasitic} {leaf_wires cparasitic}]
 foreach cell $kit {
     lappend required [list $cell sg13_lv_nmos]
 }

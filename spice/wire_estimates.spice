@@ -1,0 +1,34 @@
+* wire estimates of the top level and the leaf cells
+
+* WIRES BETWEEN BLOCKS
+* No drawn block holds these, so every run carries them.
+.subckt block_wires VSS CAL_BUF CAL_N REF_SHUNT REF_ON CMP_EVAL_N CMPP CMPN VBP MUX_BUF S1 S2
+xcwire_cal CAL_BUF VSS cparasitic C=15f
+xcwire_calb CAL_N VSS cparasitic C=15f
+xcwire_refsh REF_SHUNT VSS cparasitic C=15f
+xcwire_refon REF_ON VSS cparasitic C=15f
+xcwire_clk CMP_EVAL_N VSS cparasitic C=10f
+xcwire_cmpp CMPP VSS cparasitic C=10f
+xcwire_cmpn CMPN VSS cparasitic C=10f
+xcwire_vbp VBP VSS cparasitic C=50f
+xcwire_term MUX_BUF VSS cparasitic C=15f
+xcwire_s1 S1 VSS cparasitic C=10f
+xcwire_s2 S2 VSS cparasitic C=10f
+.ends block_wires
+
+* WIRES INSIDE THE LEAF CELLS
+* A drawn leaf's extraction holds its own wiring, so these are carried only
+* where the leaves run from their schematics (spice/schematic_side.spice).
+.subckt leaf_wires VSS G1 G2 OUTT OUTR DEC XP XN TAIL OUTP OUTN EVAL_N_BUF
+xcwire_g1 G1 VSS cparasitic C=10f
+xcwire_g2 G2 VSS cparasitic C=10f
+xcwire_outt OUTT VSS cparasitic C=20f
+xcwire_outr OUTR VSS cparasitic C=20f
+xcwire_dec DEC VSS cparasitic C=5f
+xcwire_xp XP VSS cparasitic C=10f
+xcwire_xn XN VSS cparasitic C=10f
+xcwire_tail TAIL VSS cparasitic C=10f
+xcwire_outp OUTP VSS cparasitic C=4f
+xcwire_outn OUTN VSS cparasitic C=4f
+xcwire_clk EVAL_N_BUF VSS cparasitic C=5f
+.ends leaf_wires

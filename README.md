@@ -153,6 +153,11 @@ pair as the chip sees them; D[5:0], CAL, SWAP, CMP_EN and DEC join the two
 inside the IP through kit buffer cells, and mux_mode drives both cal_ctrl
 and the analog block's MUX pin.
 
+Inside the IP one rule names the control nets: a suffix _N marks an
+active-low signal or a complement, _BUF a buffered copy of the same
+polarity, and the crossbar's gates are STRAIGHT_EN and CROSSED_EN. The
+comparator evaluates while its EVAL_N pin is low.
+
 | Pin | Dir | Level | Timing and use |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | Quiet analog supply and ground. |
@@ -200,16 +205,19 @@ leakage and the outputs rise to about 0.5 V. A code found in one mode is
 off in the other, so either edge of mux_mode starts a new calibration, and
 the probe must be in its final state when mux_mode changes. A 2 ohm
 estimate of the output path (follower source straps, vias and the wire to
-the pin) sits between each buffer and its pin in spice/proberail.spice. In
-pad mode the probe current crosses it, and in mux mode the termination sits
-on the buffer side of it.
+the pin) sits between each follower's output (OUTT_PIN, OUTR_PIN) and its
+pad, in the level above the analog block in spice/proberail.spice. In pad
+mode the probe current crosses it, and in mux mode the termination sits on
+the buffer side of it. The crossbar reads the pads themselves (SENSE_T,
+SENSE_R).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: input_switches, sense_pair, self_bias, startup, trim_dac, out_buffer, swap_switches, comparator |
-| spice/proberail.spice | hand-written top level with kit standard cells on every logic input and on DEC, and the wire and n-well estimates that no drawn block holds |
+| spice/proberail.spice | hand-written top level: the analog block proberail_analog (leaf cells and the kit standard cells on every logic input and on DEC, devices only) and the level above it with the n-well and output path estimates |
+| spice/wire_estimates.spice | wire estimates between blocks, which every run carries, and inside the leaf cells, which runs on the leaf schematics attach through spice/schematic_side.spice |
 | layout/ | one Magic script for each drawn block: sense_pair, self_bias, startup, trim_dac |
 | rtl/ | cal_ctrl, its late decision select, and its two-vector wrapper for Verilator and d_cosim |
 | model/ | Verilog-A model of the chain and of the comparator (doc/model.rst) |
