@@ -4,27 +4,32 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -160 0 0 {name=p3 lab=IN}
-C {opin.sym} -200 -140 0 0 {name=p4 lab=OUT}
-C {ipin.sym} -200 -120 0 0 {name=p5 lab=TERM}
-T {follower into 50 ohm: ~150 mV and 3 mA; W centres the level between sf_cold and fs_hot, 19 um2} 0 -260 0 0 0.2 0.2 {}
+C {iopin.sym} 20 -340 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 200 160 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -120 -200 0 0 {name=p3 lab=IN}
+C {opin.sym} 420 -120 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -120 30 0 0 {name=p5 lab=TERM}
+N 20 -340 20 -230 {lab=VDD}
+N -120 -200 -20 -200 {lab=IN}
+N 20 -170 20 -120 {lab=OUT}
+N 20 -120 420 -120 {lab=OUT}
+N 200 -120 200 -90 {lab=OUT}
+N 200 -30 200 0 {lab=NT}
+N -120 30 160 30 {lab=TERM}
+N 200 60 200 110 {lab=VSS}
+N 200 30 240 30 {lab=VSS}
+N 240 30 240 110 {lab=VSS}
+N 200 110 240 110 {lab=VSS}
+N 200 110 200 160 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MB l=0.13u w=145u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IN}
-C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=OUT}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 -200 0 0 {name=Cwire_out model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 -230 0 0 {name=l5 lab=OUT}
-C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=VSS}
-T {mux-mode termination, 50 ohm with the switch at tt; 12 um carries 14.4 mA, twice the 7.3 mA of a follower with the probe left on at fs_hot} 400 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RT w=12e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -330 0 0 {name=l7 lab=OUT}
-C {lab_pin.sym} 400 -270 0 0 {name=l8 lab=NT}
-T {switch ~5 ohm of the 50, off in pad mode; 24 fingers so each drain strip carries 0.3 mA of 7.3 mA} 400 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MT l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=TERM}
-C {lab_pin.sym} 420 -230 0 0 {name=l10 lab=NT}
-C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 20 -200 0 1 {name=l1 lab=VSS}
+T {follower into 50 ohm: ~150 mV and 3 mA;
+W centres the level between sf_cold and fs_hot, 19 um2} -240 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RT w=12e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {termination, 50 ohm with the switch at tt;
+12 um carries 14.4 mA, twice the 7.3 mA
+of a follower with the probe left on at fs_hot} 280 -80 0 0 0.2 0.2 {}
+C {lab_wire.sym} 200 -10 0 0 {name=l2 lab=NT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 30 0 0 {name=MT l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch ~5 ohm of the 50, off in pad mode;
+24 fingers so each drain strip carries 0.3 mA of 7.3 mA} 280 10 0 0 0.2 0.2 {}

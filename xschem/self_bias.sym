@@ -1,0 +1,24 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+L 4 60 -20 80 -20 {}
+L 4 60 20 80 20 {}
+B 4 -60 -40 60 40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout sim_pinnumber=1}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout sim_pinnumber=2}
+B 5 77.5 -22.5 82.5 -17.5 {name=VBP dir=out sim_pinnumber=3}
+B 5 77.5 17.5 82.5 22.5 {name=NB dir=out sim_pinnumber=4}
+T {@symname} 0 -6 0 0 0.25 0.25 {hcenter=true vcenter=true}
+T {@name} 65 -40 0 0 0.2 0.2 {}
+T {VDD} 4 -38 0 0 0.15 0.15 {}
+T {VSS} 4 26 0 0 0.15 0.15 {}
+T {VBP} 56 -26 0 1 0.15 0.15 {}
+T {NB} 56 14 0 1 0.15 0.15 {}
