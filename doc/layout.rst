@@ -1,14 +1,14 @@
 Drawn blocks
 ============
 
-The sense pair, self-bias, start-up circuit and trim DAC are drawn by one
-Magic Tcl script each in ``layout/``, with the PDK's device generators.
+The sense pair, self-bias, start-up circuit, trim DAC and output buffer are
+drawn by one Magic Tcl script each in ``layout/``, with the PDK's device generators.
 ``make layout`` runs every script in batch under ``build/layout/CELL/`` and
 copies ``CELL.gds`` to ``build/layout/``. Each block has its own
 configuration (``signoff/CELL.toml``, kind analog) with DRC in the PDK's
 KLayout deck, LVS, a capacitance-only extraction and one row on the block
 alone. The leaf-cell list that the chain configurations include names the
-four layouts, so every chain row simulates their extracted netlists.
+first four layouts, so every chain row simulates their extracted netlists.
 
 The sense pair is the only block whose wells sit on signal nodes (the
 follower wells on S1 and S2), so it carries a substrate ring. The ring is
@@ -22,6 +22,85 @@ of S1 and S2 in the merged extraction, and the ac bench at ss_cold (the four
 drawn blocks extracted, the rest schematic) read 2.278 GHz at code 32 against 2.279 GHz without it,
 with the gain unchanged at every code. The substrate coupling of the chain
 is in doc/substrate.rst.
+
+The output buffer is sized for its current rather than for matching. We
+draw every strip, contact and via for 14.6 mA, twice the 7.3 mA that a
+follower carries with the probe left on in mux mode at fs, 1.32 V, 100 C,
+at the kit's limits (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1
+15 mA/um, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut, rppd 1.2 mA/um).
+
+- MB is one row of 16 fingers of 9.06 um (144.96 um in all, within LVS's
+  1% of the schematic's 145 um) with three contact columns, so each strip
+  carries 0.94 um of Metal1 with 0.94 um of Metal2 over it. The sources
+  run down into the OUT bar and the drains cross the gate bar on Metal2
+  alone (1.88 mA against 1.83 mA in a strip between two fingers) up to a
+  VDD bar on Metal2 to Metal4.
+- The OUT bar is 4 um of Metal1 to Metal5 with every via level filled
+  (336 cuts a level, 92 TopVia1) under a TopMetal1 plate, and OUT leaves
+  on TopMetal1 at the right.
+- RT hangs from the foot of the OUT bar on 12 um of Metal1 and Metal2, and
+  MT's 24 drains rise into a 2 um NT bar under it. The TERM and IN gate
+  bars stay 0.16 um of Metal1, with their pins at the left end.
+- A p+ ring runs round the block with its foot in the VSS bar.
+
+The kit allows exactly one row of contacts in an rppd head, 0.2 um from
+the salicide block (Rppd.c), so each 12 um head of RT holds 35 contacts
+and carries 10.5 mA. That is 1.44 times the 7.3 mA and the only part of
+the path without the factor of two. An RT of about 17 um by 2.55 um would
+have it at about the same resistance.
+
+The output path inside the block was worked out by hand from the drawn
+widths and cut counts at the kit's high-end sheet and via resistances
+(Metal1 0.135, Metal2 to Metal5 0.103 and TopMetal1 0.021 ohm per square,
+22 ohm a contact, 20 ohm a Via1 to Via4 cut, 4 ohm a TopVia1), from the
+channel to the OUT pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Count or size
+     - Resistance (ohm)
+   * - Source contacts
+     - 702
+     - 0.031
+   * - Source strips, Metal1 and Metal2 in parallel, current fed along
+       9.06 um
+     - 9 strips, 16 fingers
+     - 0.022
+   * - Via1 to Via4 in the OUT bar
+     - 336 a level
+     - 0.238
+   * - TopVia1
+     - 92
+     - 0.043
+   * - Metal1 and Metal2 of the OUT bar, up to the vias
+     - 4 um by 20.4 um
+     - about 0.01
+   * - TopMetal1 to the pin
+     - 4 um wide, 20.4 um fed along it, 1.8 um beyond
+     - 0.045
+   * - In all
+     -
+     - 0.39
+
+This is inside the 0.5 ohm that the top level's 2 ohm output path gives
+the buffer. With every part 1.24 times higher at 100 C, as TopMetal1 goes
+from 21 to 26 mohm per square, it reaches about 0.48 ohm. At the typical
+values it is 0.22 ohm. In mux mode the termination current does
+not cross the via stack, because RT hangs from the Metal1 and Metal2 of
+the OUT bar.
+
+The extracted wiring of the buffer (signoff's own extraction, 41 devices)
+is 10.1 fF on IN (3.0 fF to OUT, 3.3 fF to VDD, 3.8 fF to VSS), 64.9 fF on
+OUT (50.2 fF of it to VDD between neighbouring strips of MB, 9.6 fF to VSS)
+and 52.3 fF on NT (46.9 fF to VSS). The schematic no longer holds the 20 fF
+estimate on OUT. The buffer's row takes IN where the pad-mode output sits
+at 150 mV and reads the gain at 100 MHz into the probe with the termination
+off and into the termination alone. Its limit, 0.41, is what the chain's
+-10 dB leaves the buffer once the sense pair sits at its own 0.80 limit and
+the 2 ohm path divides into 50 ohm. The extracted worst case is 0.530 at
+ff_hot (0.559 at tt, 0.577 at ss_cold).
 
 The pictures in ``doc/layout/`` are written by ``scripts/layout_png.tcl``
 from the built GDS (``make layout-png``).
@@ -59,6 +138,12 @@ from the built GDS (``make layout-png``).
        cells among bit 5. The steering switches are grouped per bit in two
        mirrored rows, S1 above and S2 below one well tie.
      - step_linearity, 10 mismatch samples a corner, +-0.5 LSB
+   * - out_buffer
+     - 31.6 x 32.5
+     - none needed. MB as one row of 16 fingers, RT under its OUT bar and
+       MT's 24 fingers under RT, a p+ ring on VSS round the block.
+     - buffer_gain, IN to OUT at 100 MHz into the probe and into the
+       termination, 0.41 min
 
 Extraction
 ----------
