@@ -28,7 +28,8 @@ W centres the level between sf_cold and fs_hot, 19 um2} -240 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RT w=12e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {termination, 50 ohm with the switch at tt;
 12 um carries 14.4 mA, twice the 7.3 mA
-of a follower with the probe left on at fs_hot} 280 -80 0 0 0.2 0.2 {}
+of a follower with the probe left on at fs_hot;
+the one contact row of each head carries 10.5 mA} 280 -80 0 0 0.2 0.2 {}
 C {lab_wire.sym} 200 -10 0 0 {name=l2 lab=NT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 30 0 0 {name=MT l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {switch ~5 ohm of the 50, off in pad mode;
