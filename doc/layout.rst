@@ -1,14 +1,17 @@
 Drawn blocks
 ============
 
-The sense pair, self-bias, start-up circuit and trim DAC are drawn by one
-Magic Tcl script each in ``layout/``, with the PDK's device generators.
+The sense pair, self-bias, start-up circuit, trim DAC, input switches and
+swap crossbar are drawn by one Magic Tcl script each in ``layout/``, with the
+PDK's device generators.
 ``make layout`` runs every script in batch under ``build/layout/CELL/`` and
 copies ``CELL.gds`` to ``build/layout/``. Each block has its own
 configuration (``signoff/CELL.toml``, kind analog) with DRC in the PDK's
 KLayout deck, LVS, a capacitance-only extraction and one row on the block
 alone. The leaf-cell list that the chain configurations include names the
-four layouts, so every chain row simulates their extracted netlists.
+first four layouts, so every chain row simulates their extracted netlists.
+The input switches and the crossbar are signed off alone, and the chain
+still simulates their schematics.
 
 The sense pair is the only block whose wells sit on signal nodes (the
 follower wells on S1 and S2), so it carries a substrate ring. The ring is
@@ -22,6 +25,108 @@ of S1 and S2 in the merged extraction, and the ac bench at ss_cold (the four
 drawn blocks extracted, the rest schematic) read 2.278 GHz at code 32 against 2.279 GHz without it,
 with the gain unchanged at every code. The substrate coupling of the chain
 is in doc/substrate.rst.
+
+The input switches are drawn as two halves mirrored about the REF rail on
+the centre line. In the tap half MST1 and MST2 sit side by side in one row,
+with the shunt MSH under the gap between them, so MID is one metal2 bar over
+the row with two short stubs down to the shunt. The reference half is the
+same drawing turned over. The outer strips of MST1 and MSR1 carry TAP and
+REF and those of MST2 and MSR2 carry MID and MID_REF, so each gate line is
+reached only by the eight inner strips of its switch. The calibration short
+MSC is split into two single fingers that face opposite ways, and G1 and G2
+each get one outer diffusion of each. The CAL line runs on to the short, and
+the REF_SHUNT line is drawn to the same length so that the G1 and G2 bars
+have the same neighbours.
+
+The crossbar is one row of four switches in the order MTP, MTN, MRP, MRN.
+Turned half a turn about its centre, the row maps MTP onto MRN and MTN onto
+MRP, with OUTT onto OUTR and INP onto INN, so both comparator inputs see the
+same bars, strips and junctions. The outer strips of every switch carry the
+buffer output and the two inner strips the comparator input. Each input bar
+passes over one switch of the other input. Only the gate contacts and the
+two control lines, which sit above the row, break the symmetry.
+
+We read the wiring of both blocks from the extracted netlists that ``signoff
+run`` simulates (capacitance to every other net, summed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To VSS (fF)
+     - All wiring (fF)
+     - Largest part
+   * - G1
+     - 1.07
+     - 9.17
+     - 6.34 fF to MID
+   * - G2
+     - 0.89
+     - 9.16
+     - 6.33 fF to MID_REF
+   * - MID
+     - 0.68
+     - 17.02
+     - 6.41 fF to TAP
+   * - MID_REF
+     - 0.67
+     - 17.05
+     - 7.69 fF to REF
+   * - INP
+     - 0.39
+     - 7.44
+     - 3.31 fF to OUTT
+   * - INN
+     - 0.21
+     - 7.45
+     - 3.31 fF to OUTR
+
+Most of the coupling on G1, G2, INP and INN lies between neighbouring metal1
+strips inside the switches. INN has 0.19 fF more than INP to the control
+lines and 0.18 fF less to VSS, and G2 has 0.21 fF more than G1 to the
+control lines and 0.18 fF less to VSS. The control lines (CAL, CAL_N,
+REF_ON, REF_SHUNT, STRAIGHT_EN and CROSSED_EN) are driven by kit cells, so
+their share counts as load to ground.
+
+The rows of the two blocks, from ``signoff run`` on the extracted netlists
+(capacitance only, so the resistances equal the schematic's):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - input_switches path_resistance, inputs at 0 V
+     - 32.4 ohm
+     - 38.8 ohm
+     - 34.0 ohm
+     - 50 ohm max
+   * - swap_switches path_resistance, worst path and level
+     - 50.1 ohm
+     - 85.7 ohm
+     - 42.9 ohm
+     - 640 ohm max
+
+The input switches' bench also prints the path resistance at the ends of
+the input range (-120 and +120 mV on TAP and REF). It reads 28.0 to 39.6 ohm
+at tt, 30.4 to 54.7 ohm at ss_cold and 31.1 to 38.0 ohm at ff_hot. The row
+judges 0 V, where the chain's ac and noise benches run, and note that
+54.7 ohm at +120 mV and ss_cold is over the 50 ohm of its budget. The
+crossbar is highest at 250 mV, where its gate drive is least.
+
+The input switches' bench also reads the capacitance into each gate at
+1 GHz with the inputs driven through 25 ohm. The extracted netlist gives
+100.2 and 102.7 fF at tt, 95.3 and 97.3 fF at ss_cold and 100.3 and 102.7 fF
+at ff_hot for G1 and G2 (``signoff sim`` at each corner). The schematic
+reads 2.7 to 3.1 fF more on G2. In a scratch copy of the schematic netlist
+with both shunts removed the difference at ff_hot fell to 0.7 fF, which is
+the share of the two-finger MSC. Most of the difference
+is therefore in the circuit, because the reference copy's shunt returns to
+REF, the node that its own series path is driven from, and not in the
+drawing.
 
 The pictures in ``doc/layout/`` are written by ``scripts/layout_png.tcl``
 from the built GDS (``make layout-png``).
@@ -59,6 +164,19 @@ from the built GDS (``make layout-png``).
        cells among bit 5. The steering switches are grouped per bit in two
        mirrored rows, S1 above and S2 below one well tie.
      - step_linearity, 10 mismatch samples a corner, +-0.5 LSB
+   * - input_switches
+     - 23.1 x 14.4
+     - Tap half and reference half mirrored about the REF rail. MST1 and MST2
+       in one row with the shunt under the gap, MID one bar with two stubs.
+       MSC as two single fingers facing opposite ways.
+     - path_resistance, TAP to G1 and REF to G2 with the inputs at 0 V,
+       50 ohm at most
+   * - swap_switches
+     - 14.1 x 8.3
+     - One row MTP MTN MRP MRN, the same under a half turn, outputs on the
+       outer strips and comparator inputs on the inner ones, in a p+ ring.
+     - path_resistance, each comparator input to its output, straight and
+       crossed, outputs at 90 and 250 mV, 640 ohm at most
 
 Extraction
 ----------

@@ -147,17 +147,17 @@ foreach x {-1.2 15.6} {
 # The S1 row mirrors the S2 row about the n-well tie between them, so that both outputs
 # see the same drains and wiring. MAD is the off switch that matches MAC on S1.
 set slots {
-    N5 32 MA5 DB5 MK5 D5
-    N4 16 MA4 DB4 MK4 D4
-    N3 8  MA3 DB3 MK3 D3
-    N2 4  MA2 DB2 MK2 D2
-    N1 2  MA1 DB1 MK1 D1
-    N0 1  MA0 DB0 MK0 D0
-    NC 1  MAD VDD MAC SH
-    NC 1  {}  {}  MKC SHB
+    N5 32 MA5 D5_N MK5 D5
+    N4 16 MA4 D4_N MK4 D4
+    N3 8  MA3 D3_N MK3 D3
+    N2 4  MA2 D2_N MK2 D2
+    N1 2  MA1 D1_N MK1 D1
+    N0 1  MA0 D0_N MK0 D0
+    NC 1  MAD VDD  MAC SHIFT_N
+    NC 1  {}  {}   MKC SHIFT
 }
-set lines_a {DB5 DB4 DB3 DB2 DB1 DB0}
-set lines_k {D5 D4 D3 D2 D1 D0 SH SHB}
+set lines_a {D5_N D4_N D3_N D2_N D1_N D0_N}
+set lines_k {D5 D4 D3 D2 D1 D0 SHIFT_N SHIFT}
 set switch [dict merge [sg13g2::sg13_lv_pmos_defaults] {w 0.3 l 0.13 viasrc 0 viadrn 0 viagate 0}]
 set finger 0.51
 set gap 0.5
