@@ -22,18 +22,18 @@ bd3 D3 0 V = {vdd} * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
 bd2 D2 0 V = {vdd} * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
 bd1 D1 0 V = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
 bd0 D0 0 V = {vdd} * (floor(v(code)) - 2 * floor(v(code) / 2))
-bdb5 DB5 0 V = {vdd} - v(d5)
-bdb4 DB4 0 V = {vdd} - v(d4)
-bdb3 DB3 0 V = {vdd} - v(d3)
-bdb2 DB2 0 V = {vdd} - v(d2)
-bdb1 DB1 0 V = {vdd} - v(d1)
-bdb0 DB0 0 V = {vdd} - v(d0)
+bd5n D5_N 0 V = {vdd} - v(d5)
+bd4n D4_N 0 V = {vdd} - v(d4)
+bd3n D3_N 0 V = {vdd} - v(d3)
+bd2n D2_N 0 V = {vdd} - v(d2)
+bd1n D1_N 0 V = {vdd} - v(d1)
+bd0n D0_N 0 V = {vdd} - v(d0)
 
 * centre unit into S2
-vsh SH 0 0
-vshb SHB 0 {vdd}
+vshift_n SHIFT_N 0 0
+vshift SHIFT 0 {vdd}
 
-xdut VDD VSS VBP D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 SH SHB S1 S2 trim_dac
+xdut VDD VSS VBP D5 D4 D3 D2 D1 D0 D5_N D4_N D3_N D2_N D1_N D0_N SHIFT_N SHIFT S1 S2 trim_dac
 
 .control
 dc vcode 0 63 1

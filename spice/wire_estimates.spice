@@ -19,16 +19,21 @@ xcwire_s2 S2 VSS cparasitic C=10f
 * WIRES INSIDE THE LEAF CELLS
 * A drawn leaf's extraction holds its own wiring, so these are carried only
 * where the leaves run from their schematics (spice/schematic_side.spice).
-* Each is the net's extracted wiring to the rails, where its block is drawn.
+* Each is its net's wiring capacitance to every other net, summed, in the
+* extraction of the drawn block.
 .subckt leaf_wires VSS G1 G2 S1 S2 OUTT OUTR DEC XP XN TAIL OUTP OUTN EVAL_N_BUF
-xcwire_g1 G1 VSS cparasitic C=10f
-xcwire_g2 G2 VSS cparasitic C=10f
 
-* out_buffer, gate and source (extraction of its layout, 7.1 and 61.9 fF)
-xcwire_int S1 VSS cparasitic C=7.1f
-xcwire_inr S2 VSS cparasitic C=7.1f
-xcwire_outt OUTT VSS cparasitic C=61.9f
-xcwire_outr OUTR VSS cparasitic C=61.9f
+* input_switches, the gate lines
+xcwire_g1 G1 VSS cparasitic C=9.2f
+xcwire_g2 G2 VSS cparasitic C=9.2f
+
+* out_buffer, its gate and its output
+xcwire_int S1 VSS cparasitic C=10.1f
+xcwire_inr S2 VSS cparasitic C=10.1f
+xcwire_outt OUTT VSS cparasitic C=64.9f
+xcwire_outr OUTR VSS cparasitic C=64.9f
+
+* comparator
 xcwire_dec DEC VSS cparasitic C=5f
 xcwire_xp XP VSS cparasitic C=10f
 xcwire_xn XN VSS cparasitic C=10f
