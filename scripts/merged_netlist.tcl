@@ -24,12 +24,19 @@ if {$cell eq "" || ![file exists $schematic] || ![file exists $cell.gds]} {
     exit 1
 }
 
-# PORT ORDER OF THE SCHEMATIC
+# PORT ORDER AND DEVICE KINDS OF THE SCHEMATIC
 set ports {}
+set kinds {}
 set in [open $schematic]
 while {[gets $in line] >= 0} {
     if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $cell} {
         set ports [lrange $line 2 end]
+    } elseif {[string match X* $line]} {
+        foreach field $line {
+            if {[string match sg13_* $field] || $field in {rppd rhigh rsil}} {
+                dict set kinds $field 1
+            }
+        }
     }
 }
 close $in
@@ -38,15 +45,35 @@ if {$ports eq {}} {
     exit 1
 }
 
-# EXTRACTION
+# FLAT LAYOUT
 # Flat, so that diffusion shared by abutting generator cells is one region.
-gds read $cell.gds
-load $cell
-select top cell
-expand
-flatten ${cell}_flat
+# KLayout flattens it, because Magic's own flatten loses the rppd resistor.
+# The labels of the generator cells go first, since they would name and
+# join nets.
+set flatten {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.cell(sys.argv[2])
+for index in top.called_cells():
+    for layer in layout.layer_indexes():
+        layout.cell(index).shapes(layer).clear(db.Shapes.STexts)
+top.flatten(True)
+top.name = sys.argv[2] + "_flat"
+layout.write(sys.argv[3])
+}
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+if {[catch {exec $python -c $flatten $cell.gds $cell $cell.flat.gds} message]} {
+    puts stderr "merged_netlist: the flat layout of $cell failed: $message"
+    exit 1
+}
+
+# EXTRACTION
+gds read $cell.flat.gds
 load ${cell}_flat
 select top cell
+expand
 extract do local
 ext2spice lvs
 ext2spice hierarchy off
@@ -176,6 +203,22 @@ set missing {}
 foreach port $ports {
     if {![dict exists $terminals $port] && ![dict exists $cap_nets $port]} {
         lappend missing $port
+    }
+}
+set written {}
+set in [open $cell.merged.part]
+while {[gets $in line] >= 0} {
+    if {[string match {[XR]*} $line]} {
+        foreach field $line {
+            dict set written $field 1
+        }
+    }
+}
+close $in
+foreach kind [dict keys $kinds] {
+    if {![dict exists $written $kind]} {
+        puts stderr "merged_netlist: the schematic of $cell holds $kind, and the extraction none"
+        exit 1
     }
 }
 if {$devices == 0 || $missing ne {} || $sums eq {}} {
