@@ -4,263 +4,284 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -500 -620 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -500 -600 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -500 -580 0 0 {name=p3 lab=INP}
-C {ipin.sym} -500 -560 0 0 {name=p4 lab=INN}
-C {ipin.sym} -500 -540 0 0 {name=p5 lab=CLK}
-C {opin.sym} -500 -520 0 0 {name=p6 lab=DEC}
-T {clock buffer: sharp local edges for the} -520 -320 0 0 0.2 0.2 {}
-T {tail and the resets, whatever drives CLK} -520 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -450 -220 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -470 -220 0 0 {name=l1 lab=CLK}
-C {lab_pin.sym} -430 -190 0 0 {name=l2 lab=CLK_INV}
-C {lab_pin.sym} -430 -250 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} -430 -220 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -450 -100 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -470 -100 0 0 {name=l5 lab=CLK}
-C {lab_pin.sym} -430 -130 0 0 {name=l6 lab=CLK_INV}
-C {lab_pin.sym} -430 -70 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} -430 -100 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 -220 0 0 {name=M25 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -270 -220 0 0 {name=l9 lab=CLK_INV}
-C {lab_pin.sym} -230 -190 0 0 {name=l10 lab=CLK_BUF}
-C {lab_pin.sym} -230 -250 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} -230 -220 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 -100 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -270 -100 0 0 {name=l13 lab=CLK_INV}
-C {lab_pin.sym} -230 -130 0 0 {name=l14 lab=CLK_BUF}
-C {lab_pin.sym} -230 -70 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} -230 -100 0 0 {name=l16 lab=VSS}
-T {tail 8u/0.13u: a strong switch, so the pair sets the current;} 300 -700 0 0 0.2 0.2 {}
-T {0.2 mV is decided in 3.6 ns at ss_cold} 300 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -600 0 0 {name=l17 lab=CLK_BUF}
-C {lab_pin.sym} 320 -570 0 0 {name=l18 lab=TAIL}
-C {lab_pin.sym} 320 -630 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 320 -600 0 0 {name=l20 lab=VDD}
-T {input pair: four 40u/0.5u units per side in a common-centroid array. 80 um2 a side} 300 -540 0 0 0.2 0.2 {}
-T {gives 0.35 mV threshold sigma across the pair, and the width keeps it near moderate} 300 -520 0 0 0.2 0.2 {}
-T {inversion for gain. The kit draws one length error per device and that error counts} 300 -500 0 0 0.2 0.2 {}
-T {at 0.5u, so the units stay separate devices: one 160u device per side would raise} 300 -480 0 0 0.2 0.2 {}
-T {the share of the pair from 0.5 to 0.8 mV.} 300 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M1A l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -400 0 0 {name=l21 lab=INP}
-C {lab_pin.sym} 320 -370 0 0 {name=l22 lab=XP}
-C {lab_pin.sym} 320 -430 0 0 {name=l23 lab=TAIL}
-C {lab_pin.sym} 320 -400 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -400 0 0 {name=M1B l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 -400 0 0 {name=l25 lab=INP}
-C {lab_pin.sym} 440 -370 0 0 {name=l26 lab=XP}
-C {lab_pin.sym} 440 -430 0 0 {name=l27 lab=TAIL}
-C {lab_pin.sym} 440 -400 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -400 0 0 {name=M1C l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -400 0 0 {name=l29 lab=INP}
-C {lab_pin.sym} 560 -370 0 0 {name=l30 lab=XP}
-C {lab_pin.sym} 560 -430 0 0 {name=l31 lab=TAIL}
-C {lab_pin.sym} 560 -400 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -400 0 0 {name=M1D l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 -400 0 0 {name=l33 lab=INP}
-C {lab_pin.sym} 680 -370 0 0 {name=l34 lab=XP}
-C {lab_pin.sym} 680 -430 0 0 {name=l35 lab=TAIL}
-C {lab_pin.sym} 680 -400 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=M2A l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -400 0 0 {name=l37 lab=INN}
-C {lab_pin.sym} 800 -370 0 0 {name=l38 lab=XN}
-C {lab_pin.sym} 800 -430 0 0 {name=l39 lab=TAIL}
-C {lab_pin.sym} 800 -400 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=M2B l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 -400 0 0 {name=l41 lab=INN}
-C {lab_pin.sym} 920 -370 0 0 {name=l42 lab=XN}
-C {lab_pin.sym} 920 -430 0 0 {name=l43 lab=TAIL}
-C {lab_pin.sym} 920 -400 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -400 0 0 {name=M2C l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 -400 0 0 {name=l45 lab=INN}
-C {lab_pin.sym} 1040 -370 0 0 {name=l46 lab=XN}
-C {lab_pin.sym} 1040 -430 0 0 {name=l47 lab=TAIL}
-C {lab_pin.sym} 1040 -400 0 0 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -400 0 0 {name=M2D l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -400 0 0 {name=l49 lab=INN}
-C {lab_pin.sym} 1160 -370 0 0 {name=l50 lab=XN}
-C {lab_pin.sym} 1160 -430 0 0 {name=l51 lab=TAIL}
-C {lab_pin.sym} 1160 -400 0 0 {name=l52 lab=VDD}
-T {PMOS latch 32u/0.25u: wide and short, so it conducts while XP/XN} 300 -300 0 0 0.2 0.2 {}
-T {still hold the difference; 8 um2 keeps its share near 0.5 mV} 300 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3 l=0.25u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -200 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 320 -170 0 0 {name=l54 lab=OUTN}
-C {lab_pin.sym} 320 -230 0 0 {name=l55 lab=XP}
-C {lab_pin.sym} 320 -200 0 0 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -200 0 0 {name=M4 l=0.25u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -200 0 0 {name=l57 lab=OUTN}
-C {lab_pin.sym} 560 -170 0 0 {name=l58 lab=OUTP}
-C {lab_pin.sym} 560 -230 0 0 {name=l59 lab=XN}
-C {lab_pin.sym} 560 -200 0 0 {name=l60 lab=VDD}
-T {NMOS latch 16u/1u: long, so it engages after most of the gain;} 300 -100 0 0 0.2 0.2 {}
-T {wide, so it still conducts early enough at ss_cold} 300 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l61 lab=OUTP}
-C {lab_pin.sym} 320 -30 0 0 {name=l62 lab=OUTN}
-C {lab_pin.sym} 320 30 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 0 {name=M6 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 0 0 0 {name=l65 lab=OUTN}
-C {lab_pin.sym} 560 -30 0 0 {name=l66 lab=OUTP}
-C {lab_pin.sym} 560 30 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 560 0 0 0 {name=l68 lab=VSS}
-T {caps 20u/2u, about 0.5 pF while XP/XN sit below 0.7 V:} 1400 -540 0 0 0.2 0.2 {}
-T {they hold the integrated difference while the pair runs out} 1400 -520 0 0 0.2 0.2 {}
-T {of headroom and the PMOS latch turns on} 1400 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=M21 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 -400 0 0 {name=l69 lab=XP}
-C {lab_pin.sym} 1420 -370 0 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 1420 -430 0 0 {name=l71 lab=VDD}
-C {lab_pin.sym} 1420 -400 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -400 0 0 {name=M22 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 -400 0 0 {name=l73 lab=XN}
-C {lab_pin.sym} 1540 -370 0 0 {name=l74 lab=VDD}
-C {lab_pin.sym} 1540 -430 0 0 {name=l75 lab=VDD}
-C {lab_pin.sym} 1540 -400 0 0 {name=l76 lab=VDD}
-T {XP/XN reset 4u/0.25u: node and cap below} 1400 -300 0 0 0.2 0.2 {}
-T {3 mV within 2 ns at ss_cold} 1400 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=M7 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 -200 0 0 {name=l77 lab=CLK_BUF}
-C {lab_pin.sym} 1420 -230 0 0 {name=l78 lab=XP}
-C {lab_pin.sym} 1420 -170 0 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 1420 -200 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -200 0 0 {name=M8 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 -200 0 0 {name=l81 lab=CLK_BUF}
-C {lab_pin.sym} 1540 -230 0 0 {name=l82 lab=XN}
-C {lab_pin.sym} 1540 -170 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 1540 -200 0 0 {name=l84 lab=VSS}
-T {output reset 1u/0.13u: outputs back to microvolts} 1400 -100 0 0 0.2 0.2 {}
-T {in the high phase at ss_cold, so no decision} 1400 -80 0 0 0.2 0.2 {}
-T {carries over into the next} 1400 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 40 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 40 0 0 {name=l85 lab=CLK_BUF}
-C {lab_pin.sym} 1420 10 0 0 {name=l86 lab=OUTN}
-C {lab_pin.sym} 1420 70 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 1420 40 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 40 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 40 0 0 {name=l89 lab=CLK_BUF}
-C {lab_pin.sym} 1540 10 0 0 {name=l90 lab=OUTP}
-C {lab_pin.sym} 1540 70 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1540 40 0 0 {name=l92 lab=VSS}
-T {output inverters: reset with the outputs every cycle, so the latch} 2100 -720 0 0 0.2 0.2 {}
-T {sees the same load whatever DEC was. With the NOR gates on OUTP/OUTN} 2100 -700 0 0 0.2 0.2 {}
-T {their state gave about 1 mV of memory.} 2100 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -600 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2130 -600 0 0 {name=l93 lab=OUTP}
-C {lab_pin.sym} 2170 -570 0 0 {name=l94 lab=OUTP_INV}
-C {lab_pin.sym} 2170 -630 0 0 {name=l95 lab=VDD}
-C {lab_pin.sym} 2170 -600 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -480 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2130 -480 0 0 {name=l97 lab=OUTP}
-C {lab_pin.sym} 2170 -510 0 0 {name=l98 lab=OUTP_INV}
-C {lab_pin.sym} 2170 -450 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 2170 -480 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -600 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 -600 0 0 {name=l101 lab=OUTN}
-C {lab_pin.sym} 2320 -570 0 0 {name=l102 lab=OUTN_INV}
-C {lab_pin.sym} 2320 -630 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 2320 -600 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -480 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 -480 0 0 {name=l105 lab=OUTN}
-C {lab_pin.sym} 2320 -510 0 0 {name=l106 lab=OUTN_INV}
-C {lab_pin.sym} 2320 -450 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 2320 -480 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -600 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2430 -600 0 0 {name=l109 lab=OUTP_INV}
-C {lab_pin.sym} 2470 -570 0 0 {name=l110 lab=OUTP_BUF}
-C {lab_pin.sym} 2470 -630 0 0 {name=l111 lab=VDD}
-C {lab_pin.sym} 2470 -600 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -480 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2430 -480 0 0 {name=l113 lab=OUTP_INV}
-C {lab_pin.sym} 2470 -510 0 0 {name=l114 lab=OUTP_BUF}
-C {lab_pin.sym} 2470 -450 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 2470 -480 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 -600 0 0 {name=l117 lab=OUTN_INV}
-C {lab_pin.sym} 2620 -570 0 0 {name=l118 lab=OUTN_BUF}
-C {lab_pin.sym} 2620 -630 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 2620 -600 0 0 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -480 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 -480 0 0 {name=l121 lab=OUTN_INV}
-C {lab_pin.sym} 2620 -510 0 0 {name=l122 lab=OUTN_BUF}
-C {lab_pin.sym} 2620 -450 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 2620 -480 0 0 {name=l124 lab=VSS}
-T {NOR: series PMOS at twice the NMOS width} 2100 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -300 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2130 -300 0 0 {name=l125 lab=OUTN_BUF}
-C {lab_pin.sym} 2170 -270 0 0 {name=l126 lab=NQ}
-C {lab_pin.sym} 2170 -330 0 0 {name=l127 lab=VDD}
-C {lab_pin.sym} 2170 -300 0 0 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -180 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2130 -180 0 0 {name=l129 lab=QB}
-C {lab_pin.sym} 2170 -150 0 0 {name=l130 lab=Q}
-C {lab_pin.sym} 2170 -210 0 0 {name=l131 lab=NQ}
-C {lab_pin.sym} 2170 -180 0 0 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -30 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2130 -30 0 0 {name=l133 lab=OUTN_BUF}
-C {lab_pin.sym} 2170 -60 0 0 {name=l134 lab=Q}
-C {lab_pin.sym} 2170 0 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 2170 -30 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 90 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2130 90 0 0 {name=l137 lab=QB}
-C {lab_pin.sym} 2170 60 0 0 {name=l138 lab=Q}
-C {lab_pin.sym} 2170 120 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 2170 90 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -300 0 0 {name=l141 lab=OUTP_BUF}
-C {lab_pin.sym} 2420 -270 0 0 {name=l142 lab=NQB}
-C {lab_pin.sym} 2420 -330 0 0 {name=l143 lab=VDD}
-C {lab_pin.sym} 2420 -300 0 0 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -180 0 0 {name=l145 lab=Q}
-C {lab_pin.sym} 2420 -150 0 0 {name=l146 lab=QB}
-C {lab_pin.sym} 2420 -210 0 0 {name=l147 lab=NQB}
-C {lab_pin.sym} 2420 -180 0 0 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -30 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 -30 0 0 {name=l149 lab=OUTP_BUF}
-C {lab_pin.sym} 2420 -60 0 0 {name=l150 lab=QB}
-C {lab_pin.sym} 2420 0 0 0 {name=l151 lab=VSS}
-C {lab_pin.sym} 2420 -30 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 90 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 90 0 0 {name=l153 lab=Q}
-C {lab_pin.sym} 2420 60 0 0 {name=l154 lab=QB}
-C {lab_pin.sym} 2420 120 0 0 {name=l155 lab=VSS}
-C {lab_pin.sym} 2420 90 0 0 {name=l156 lab=VSS}
-T {output inverter: drives the} 2650 -260 0 0 0.2 0.2 {}
-T {logic input and its wire} 2650 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -180 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2680 -180 0 0 {name=l157 lab=QB}
-C {lab_pin.sym} 2720 -150 0 0 {name=l158 lab=DEC}
-C {lab_pin.sym} 2720 -210 0 0 {name=l159 lab=VDD}
-C {lab_pin.sym} 2720 -180 0 0 {name=l160 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -30 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 -30 0 0 {name=l161 lab=QB}
-C {lab_pin.sym} 2720 -60 0 0 {name=l162 lab=DEC}
-C {lab_pin.sym} 2720 0 0 0 {name=l163 lab=VSS}
-C {lab_pin.sym} 2720 -30 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2850 -100 0 0 {name=Cwire_dec model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2850 -130 0 0 {name=l165 lab=DEC}
-C {lab_pin.sym} 2850 -70 0 0 {name=l166 lab=VSS}
-T {wire estimates: the pair array spans about 60 um} 300 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 180 0 0 {name=Cwire_xp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 150 0 0 {name=l167 lab=XP}
-C {lab_pin.sym} 320 210 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 440 180 0 0 {name=Cwire_xn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 440 150 0 0 {name=l169 lab=XN}
-C {lab_pin.sym} 440 210 0 0 {name=l170 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 180 0 0 {name=Cwire_tail model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 560 150 0 0 {name=l171 lab=TAIL}
-C {lab_pin.sym} 560 210 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 180 0 0 {name=Cwire_outp model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 680 150 0 0 {name=l173 lab=OUTP}
-C {lab_pin.sym} 680 210 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 180 0 0 {name=Cwire_outn model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 800 150 0 0 {name=l175 lab=OUTN}
-C {lab_pin.sym} 800 210 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 920 180 0 0 {name=Cwire_clk model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 920 150 0 0 {name=l177 lab=CLK_BUF}
-C {lab_pin.sym} 920 210 0 0 {name=l178 lab=VSS}
+C {iopin.sym} -960 -800 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -960 -300 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -500 -560 0 0 {name=p3 lab=INP}
+C {ipin.sym} 500 -560 2 0 {name=p4 lab=INN}
+C {ipin.sym} -960 -550 0 0 {name=p5 lab=EVAL_N}
+C {opin.sym} 1400 -550 0 0 {name=p6 lab=DEC}
+N -960 -800 1320 -800 {lab=VDD}
+N -960 -300 1320 -300 {lab=VSS}
+T {clock buffer: sharp local edges for the tail
+and the resets, whatever drives EVAL_N} -960 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -840 -740 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -820 -770 -820 -800 {lab=VDD}
+C {lab_pin.sym} -820 -740 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -840 -360 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -820 -330 -820 -300 {lab=VSS}
+C {lab_pin.sym} -820 -360 0 1 {name=l2 sig_type=std_logic lab=VSS}
+N -860 -740 -860 -360 {lab=EVAL_N}
+N -960 -550 -860 -550 {lab=EVAL_N}
+N -820 -710 -820 -390 {lab=EVAL}
+C {lab_wire.sym} -800 -550 0 0 {name=l3 sig_type=std_logic lab=EVAL}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -740 0 0 {name=M25 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -720 -770 -720 -800 {lab=VDD}
+C {lab_pin.sym} -720 -740 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 -360 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -720 -330 -720 -300 {lab=VSS}
+C {lab_pin.sym} -720 -360 0 1 {name=l5 sig_type=std_logic lab=VSS}
+N -820 -550 -760 -550 {lab=EVAL}
+N -760 -740 -760 -360 {lab=EVAL}
+N -720 -710 -720 -390 {lab=EVAL_N_BUF}
+N -720 -550 -640 -550 {lab=EVAL_N_BUF}
+C {lab_pin.sym} -640 -550 0 1 {name=l6 sig_type=std_logic lab=EVAL_N_BUF}
+T {tail 8u/0.13u: a strong switch, so the pair
+sets the current; 0.2 mV is decided
+in 3.6 ns at ss_cold} 40 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -740 0 0 {name=M0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 0 -770 0 -800 {lab=VDD}
+C {lab_pin.sym} 0 -740 0 1 {name=l7 sig_type=std_logic lab=VDD}
+N -40 -740 -80 -740 {lab=EVAL_N_BUF}
+C {lab_pin.sym} -80 -740 0 0 {name=l8 sig_type=std_logic lab=EVAL_N_BUF}
+N 0 -710 0 -690 {lab=TAIL}
+C {lab_wire.sym} 0 -690 0 0 {name=l9 sig_type=std_logic lab=TAIL}
+N -340 -690 340 -690 {lab=TAIL}
+T {input pair: four 40u/0.5u units a side, common centroid when drawn. 80 um2 a side gives
+0.35 mV threshold sigma across the pair, near moderate inversion for gain. The kit
+draws one length error per device, so the units stay separate devices: one 160u
+device a side would raise the pair's share from 0.5 to 0.8 mV} -420 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 -640 0 0 {name=M1A l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -340 -670 -340 -690 {lab=TAIL}
+C {lab_pin.sym} -340 -640 0 1 {name=l10 sig_type=std_logic lab=VDD}
+N -340 -610 -340 -590 {lab=XP}
+N -380 -640 -380 -560 {lab=INP}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 -640 0 0 {name=M1B l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -260 -670 -260 -690 {lab=TAIL}
+C {lab_pin.sym} -260 -640 0 1 {name=l11 sig_type=std_logic lab=VDD}
+N -260 -610 -260 -590 {lab=XP}
+N -300 -640 -300 -560 {lab=INP}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -640 0 0 {name=M1C l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -180 -670 -180 -690 {lab=TAIL}
+C {lab_pin.sym} -180 -640 0 1 {name=l12 sig_type=std_logic lab=VDD}
+N -180 -610 -180 -590 {lab=XP}
+N -220 -640 -220 -560 {lab=INP}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -640 0 0 {name=M1D l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -100 -670 -100 -690 {lab=TAIL}
+C {lab_pin.sym} -100 -640 0 1 {name=l13 sig_type=std_logic lab=VDD}
+N -100 -610 -100 -590 {lab=XP}
+N -140 -640 -140 -560 {lab=INP}
+N -340 -590 -100 -590 {lab=XP}
+N -500 -560 -140 -560 {lab=INP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -640 0 1 {name=M2A l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 100 -670 100 -690 {lab=TAIL}
+C {lab_pin.sym} 100 -640 0 0 {name=l14 sig_type=std_logic lab=VDD}
+N 100 -610 100 -590 {lab=XN}
+N 140 -640 140 -560 {lab=INN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -640 0 1 {name=M2B l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 -670 180 -690 {lab=TAIL}
+C {lab_pin.sym} 180 -640 0 0 {name=l15 sig_type=std_logic lab=VDD}
+N 180 -610 180 -590 {lab=XN}
+N 220 -640 220 -560 {lab=INN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -640 0 1 {name=M2C l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 260 -670 260 -690 {lab=TAIL}
+C {lab_pin.sym} 260 -640 0 0 {name=l16 sig_type=std_logic lab=VDD}
+N 260 -610 260 -590 {lab=XN}
+N 300 -640 300 -560 {lab=INN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -640 0 1 {name=M2D l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 340 -670 340 -690 {lab=TAIL}
+C {lab_pin.sym} 340 -640 0 0 {name=l17 sig_type=std_logic lab=VDD}
+N 340 -610 340 -590 {lab=XN}
+N 380 -640 380 -560 {lab=INN}
+N 100 -590 340 -590 {lab=XN}
+N 140 -560 500 -560 {lab=INN}
+C {lab_wire.sym} -240 -590 0 0 {name=l18 sig_type=std_logic lab=XP}
+C {lab_wire.sym} 240 -590 0 0 {name=l19 sig_type=std_logic lab=XN}
+T {PMOS latch 32u/0.25u: wide and short, so it
+conducts while XP/XN still hold the difference;
+8 um2 keeps its share near 0.5 mV} 140 -545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -480 0 1 {name=M3 l=0.25u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 -480 0 0 {name=l20 sig_type=std_logic lab=VDD}
+N -100 -590 -100 -510 {lab=XP}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -380 0 1 {name=M5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -100 -380 0 0 {name=l21 sig_type=std_logic lab=VSS}
+N -100 -350 -100 -300 {lab=VSS}
+N -100 -450 -100 -410 {lab=OUTN}
+N -60 -480 -60 -380 {lab=OUTP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -480 0 0 {name=M4 l=0.25u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -480 0 1 {name=l22 sig_type=std_logic lab=VDD}
+N 100 -590 100 -510 {lab=XN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -380 0 0 {name=M6 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -380 0 1 {name=l23 sig_type=std_logic lab=VSS}
+N 100 -350 100 -300 {lab=VSS}
+N 100 -450 100 -410 {lab=OUTP}
+N 60 -480 60 -380 {lab=OUTN}
+N -60 -440 100 -420 {lab=OUTP}
+N 60 -440 -100 -420 {lab=OUTN}
+C {lab_wire.sym} -100 -430 0 0 {name=l24 sig_type=std_logic lab=OUTN}
+C {lab_wire.sym} 100 -430 0 0 {name=l25 sig_type=std_logic lab=OUTP}
+T {NMOS latch 16u/1u: long, so it engages after most
+of the gain; wide, so it still conducts early
+enough at ss_cold} 140 -345 0 0 0.2 0.2 {}
+T {caps 20u/2u, about 0.5 pF while XP/XN sit below
+0.7 V: they hold the integrated difference while the
+pair runs out of headroom and the PMOS latch turns on} -700 -1110 0 0 0.2 0.2 {}
+N -100 -540 -460 -540 {lab=XP}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -480 0 1 {name=M21 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -280 -480 -280 -540 {lab=XP}
+N -320 -510 -340 -510 {lab=VDD}
+N -320 -450 -340 -450 {lab=VDD}
+N -340 -510 -340 -450 {lab=VDD}
+N -320 -480 -340 -480 {lab=VDD}
+C {lab_pin.sym} -340 -510 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 -480 0 0 {name=M7 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -460 -540 -460 -510 {lab=XP}
+N -460 -450 -460 -300 {lab=VSS}
+C {lab_pin.sym} -460 -480 0 1 {name=l27 sig_type=std_logic lab=VSS}
+N -500 -480 -540 -480 {lab=EVAL_N_BUF}
+C {lab_pin.sym} -540 -480 0 1 {name=l28 sig_type=std_logic lab=EVAL_N_BUF}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -380 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -100 -430 -180 -430 {lab=OUTN}
+N -180 -430 -180 -410 {lab=OUTN}
+N -180 -350 -180 -300 {lab=VSS}
+C {lab_pin.sym} -180 -380 0 1 {name=l29 sig_type=std_logic lab=VSS}
+N -220 -380 -260 -380 {lab=EVAL_N_BUF}
+C {lab_pin.sym} -260 -380 0 1 {name=l30 sig_type=std_logic lab=EVAL_N_BUF}
+N 100 -540 460 -540 {lab=XN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -480 0 0 {name=M22 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 280 -480 280 -540 {lab=XN}
+N 320 -510 340 -510 {lab=VDD}
+N 320 -450 340 -450 {lab=VDD}
+N 340 -510 340 -450 {lab=VDD}
+N 320 -480 340 -480 {lab=VDD}
+C {lab_pin.sym} 340 -510 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -480 0 1 {name=M8 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 460 -540 460 -510 {lab=XN}
+N 460 -450 460 -300 {lab=VSS}
+C {lab_pin.sym} 460 -480 0 0 {name=l32 sig_type=std_logic lab=VSS}
+N 500 -480 540 -480 {lab=EVAL_N_BUF}
+C {lab_pin.sym} 540 -480 0 0 {name=l33 sig_type=std_logic lab=EVAL_N_BUF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -380 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 100 -430 180 -430 {lab=OUTP}
+N 180 -430 180 -410 {lab=OUTP}
+N 180 -350 180 -300 {lab=VSS}
+C {lab_pin.sym} 180 -380 0 0 {name=l34 sig_type=std_logic lab=VSS}
+N 220 -380 260 -380 {lab=EVAL_N_BUF}
+C {lab_pin.sym} 260 -380 0 0 {name=l35 sig_type=std_logic lab=EVAL_N_BUF}
+T {XP/XN resets 4u/0.25u: node and cap below
+3 mV within 2 ns at ss_cold} 360 -600 0 0 0.2 0.2 {}
+T {output resets 1u/0.13u: outputs back to microvolts
+in the high phase at ss_cold, so no decision
+carries over into the next} -660 -250 0 0 0.2 0.2 {}
+T {output inverters: reset with the outputs every cycle,
+so the latch sees the same load whatever DEC was.
+With the NOR gates on OUTP/OUTN their state gave
+about 1 mV of memory} 560 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -740 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 660 -770 660 -800 {lab=VDD}
+C {lab_pin.sym} 660 -740 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -620 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 660 -590 660 -570 {lab=VSS}
+C {lab_pin.sym} 660 -620 0 1 {name=l37 sig_type=std_logic lab=VSS}
+N 620 -740 620 -620 {lab=OUTP}
+N 660 -710 660 -650 {lab=OUTP_N}
+N 600 -680 620 -680 {lab=OUTP}
+C {lab_pin.sym} 600 -680 0 0 {name=l38 sig_type=std_logic lab=OUTP}
+N 660 -680 720 -680 {lab=OUTP_N}
+C {lab_wire.sym} 690 -680 0 0 {name=l39 sig_type=std_logic lab=OUTP_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -740 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 760 -770 760 -800 {lab=VDD}
+C {lab_pin.sym} 760 -740 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -620 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 760 -590 760 -570 {lab=VSS}
+C {lab_pin.sym} 760 -620 0 1 {name=l41 sig_type=std_logic lab=VSS}
+N 720 -740 720 -620 {lab=OUTP_N}
+N 760 -710 760 -650 {lab=OUTP_BUF}
+N 620 -570 780 -570 {lab=VSS}
+C {lab_pin.sym} 780 -570 0 1 {name=l42 sig_type=std_logic lab=VSS}
+N 760 -680 800 -680 {lab=OUTP_BUF}
+C {lab_pin.sym} 800 -680 0 1 {name=l43 sig_type=std_logic lab=OUTP_BUF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -480 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 660 -510 660 -530 {lab=VDD}
+C {lab_pin.sym} 660 -480 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -360 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 660 -330 660 -300 {lab=VSS}
+C {lab_pin.sym} 660 -360 0 1 {name=l45 sig_type=std_logic lab=VSS}
+N 620 -480 620 -360 {lab=OUTN}
+N 660 -450 660 -390 {lab=OUTN_N}
+N 600 -420 620 -420 {lab=OUTN}
+C {lab_pin.sym} 600 -420 0 0 {name=l46 sig_type=std_logic lab=OUTN}
+N 660 -420 720 -420 {lab=OUTN_N}
+C {lab_wire.sym} 690 -420 0 0 {name=l47 sig_type=std_logic lab=OUTN_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -480 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 760 -510 760 -530 {lab=VDD}
+C {lab_pin.sym} 760 -480 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -360 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 760 -330 760 -300 {lab=VSS}
+C {lab_pin.sym} 760 -360 0 1 {name=l49 sig_type=std_logic lab=VSS}
+N 720 -480 720 -360 {lab=OUTN_N}
+N 760 -450 760 -390 {lab=OUTN_BUF}
+N 620 -530 780 -530 {lab=VDD}
+C {lab_pin.sym} 780 -530 0 1 {name=l50 sig_type=std_logic lab=VDD}
+N 760 -420 880 -420 {lab=OUTN_BUF}
+C {lab_wire.sym} 820 -420 0 0 {name=l51 sig_type=std_logic lab=OUTN_BUF}
+T {NOR latch: holds DEC through the reset phase,
+when both inputs are low; series PMOS at twice
+the NMOS width} 860 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -740 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -660 0 1 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 -770 920 -800 {lab=VDD}
+C {lab_pin.sym} 920 -740 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 -660 0 1 {name=l53 sig_type=std_logic lab=VDD}
+N 920 -710 920 -690 {lab=Q_STACK}
+C {lab_wire.sym} 920 -700 0 0 {name=l54 sig_type=std_logic lab=Q_STACK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -420 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -420 0 1 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 -390 920 -300 {lab=VSS}
+N 960 -390 960 -300 {lab=VSS}
+C {lab_pin.sym} 920 -420 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 -420 0 0 {name=l56 sig_type=std_logic lab=VSS}
+N 920 -630 920 -470 {lab=Q}
+N 920 -470 960 -470 {lab=Q}
+N 920 -450 920 -470 {lab=Q}
+N 960 -470 960 -450 {lab=Q}
+N 880 -740 880 -420 {lab=OUTN_BUF}
+N 960 -660 1000 -660 {lab=Q_N}
+N 1000 -660 1000 -420 {lab=Q_N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -740 0 1 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -660 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1160 -770 1160 -800 {lab=VDD}
+C {lab_pin.sym} 1160 -740 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1160 -660 0 0 {name=l58 sig_type=std_logic lab=VDD}
+N 1160 -710 1160 -690 {lab=Q_N_STACK}
+C {lab_wire.sym} 1160 -700 0 0 {name=l59 sig_type=std_logic lab=Q_N_STACK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -420 0 1 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -420 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1160 -390 1160 -300 {lab=VSS}
+N 1120 -390 1120 -300 {lab=VSS}
+C {lab_pin.sym} 1160 -420 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -420 0 1 {name=l61 sig_type=std_logic lab=VSS}
+N 1160 -630 1160 -470 {lab=Q_N}
+N 1160 -470 1120 -470 {lab=Q_N}
+N 1160 -450 1160 -470 {lab=Q_N}
+N 1120 -470 1120 -450 {lab=Q_N}
+N 1200 -740 1200 -420 {lab=OUTP_BUF}
+N 1120 -660 1080 -660 {lab=Q}
+N 1080 -660 1080 -420 {lab=Q}
+C {lab_wire.sym} 920 -500 0 0 {name=l62 sig_type=std_logic lab=Q}
+C {lab_wire.sym} 1160 -500 0 0 {name=l63 sig_type=std_logic lab=Q_N}
+N 920 -550 1080 -530 {lab=Q}
+N 1160 -550 1000 -530 {lab=Q_N}
+N 1200 -580 1230 -580 {lab=OUTP_BUF}
+C {lab_pin.sym} 1230 -580 0 1 {name=l64 sig_type=std_logic lab=OUTP_BUF}
+T {output inverter: drives the
+logic input and its wire} 1300 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -740 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1320 -770 1320 -800 {lab=VDD}
+C {lab_pin.sym} 1320 -740 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -360 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1320 -330 1320 -300 {lab=VSS}
+C {lab_pin.sym} 1320 -360 0 1 {name=l66 sig_type=std_logic lab=VSS}
+N 1280 -740 1280 -360 {lab=Q_N}
+N 1160 -600 1280 -600 {lab=Q_N}
+N 1320 -710 1320 -390 {lab=DEC}
+N 1320 -550 1400 -550 {lab=DEC}
