@@ -93,22 +93,24 @@ rect metal1 20.0 9.0 21.0 9.6
 # INPUT PAIR
 # Two rows of four units, M1 as A and M2 as B: A B B A over B A A B, so both sides share one
 # centroid in x and in y. A dummy closes each row end. Each unit has its source on the five
-# outer and even strips and its drain on the four odd ones. Three metal3 bars cross each row:
-# TAIL, then XP and XN side by side over the same length.
+# outer and even strips and its drain on the four odd ones. Three metal3 bars cross each row,
+# TAIL and then XP and XN side by side over the same length. The lower row swaps XP with XN
+# and INP with INN, so that each drain and each gate line lies next to TAIL and to the other
+# side's lines for the same length.
 set unit_w 5
 set unit_l 0.5
 set unit [dict merge $pmos $gates_up [list w $unit_w l $unit_l nf 8]]
 set unit_dummy [dict merge $pmos $gates_up [list w $unit_w l $unit_l nf 2]]
 set pair_x {-12 -4 4 12}
 set rows [dict create \
-    upper {y 21.0 order {M1A M2A M2B M1B} INP 24.45 INN 25.15} \
-    lower {y 13.8 order {M2C M1C M1D M2D} INP 17.25 INN 17.95}]
+    upper {y 21.0 order {M1A M2A M2B M1B} INP 24.45 INN 25.15 XP -0.8 XN 0.8} \
+    lower {y 13.8 order {M2C M1C M1D M2D} INP 17.95 INN 17.25 XP 0.8 XN -0.8}]
 
 foreach row {upper lower} {
     set y [dict get $rows $row y]
     set tail_bar [list [expr {$y - 2.4}] [expr {$y - 1.2}]]
-    set xp_bar [list [expr {$y - 0.8}] [expr {$y + 0.4}]]
-    set xn_bar [list [expr {$y + 0.8}] [expr {$y + 2.0}]]
+    set xp_bar [list [expr {$y + [dict get $rows $row XP]}] [expr {$y + [dict get $rows $row XP] + 1.2}]]
+    set xn_bar [list [expr {$y + [dict get $rows $row XN]}] [expr {$y + [dict get $rows $row XN] + 1.2}]]
     foreach {net bar} [list TAIL $tail_bar XP $xp_bar XN $xn_bar] {
         lassign $bar b0 b1
         rect metal3 -16.0 $b0 16.0 $b1
@@ -198,13 +200,15 @@ foreach row {upper lower} {
 # LATCH
 # M3 over M5 on the XP side and M4 over M6 on the XN side, mirrored about the centre line.
 # The gates of each column face each other and are joined in the gap, where the OUTP and
-# OUTN lines cross both columns side by side.
+# OUTN lines cross both columns side by side. The lines swap places on the centre line, so
+# that over each column the lower line is that column's gate net and the upper one its
+# drain net, and both sides see the same neighbours.
 set latch_p [dict merge $pmos $gates_down {w 4 l 0.25 nf 8}]
 set latch_n [dict merge $nmos $gates_up {w 2 l 1 nf 8}]
 set latch_p_y 8.5
 set latch_n_y 4.4
-set outp_line 5.65
-set outn_line 6.25
+set lower_line 5.65
+set upper_line 6.25
 foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
     set x [expr {$side * 6.2}]
     place $p_name sg13g2::sg13_lv_pmos $latch_p $x $latch_p_y
@@ -240,14 +244,12 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
     rect metal4 [expr {$strap - 0.4}] 3.5 [expr {$strap + 0.4}] 8.3
     via via3 [expr {$strap - 0.3}] 6.9 [expr {$strap + 0.3}] 8.2
     via via3 [expr {$strap - 0.3}] 3.6 [expr {$strap + 0.3}] 5.0
-    set own [expr {$side < 0 ? $outn_line : $outp_line}]
-    set other [expr {$side < 0 ? $outp_line : $outn_line}]
-    rect metal3 [expr {$strap - 0.3}] [expr {$own - 0.15}] [expr {$strap + 0.3}] [expr {$own + 0.15}]
-    via via2 [expr {$strap - 0.2}] [expr {$own - 0.1}] [expr {$strap + 0.2}] [expr {$own + 0.1}]
-    via via3 [expr {$strap - 0.2}] [expr {$own - 0.1}] [expr {$strap + 0.2}] [expr {$own + 0.1}]
+    rect metal3 [expr {$strap - 0.3}] [expr {$upper_line - 0.15}] [expr {$strap + 0.3}] [expr {$upper_line + 0.15}]
+    via via2 [expr {$strap - 0.2}] [expr {$upper_line - 0.1}] [expr {$strap + 0.2}] [expr {$upper_line + 0.1}]
+    via via3 [expr {$strap - 0.2}] [expr {$upper_line - 0.1}] [expr {$strap + 0.2}] [expr {$upper_line + 0.1}]
 
     # gates take the other side's output
-    via via1 [expr {$x - 0.3}] [expr {$other - 0.1}] [expr {$x + 0.3}] [expr {$other + 0.1}]
+    via via1 [expr {$x - 0.3}] [expr {$lower_line - 0.1}] [expr {$x + 0.3}] [expr {$lower_line + 0.1}]
 }
 
 # output bars of the NMOS run out to the output resets
@@ -255,8 +257,23 @@ rect metal3 -13.1 3.5 -1.9 5.1
 rect metal3 1.9 3.5 13.1 5.1
 
 # OUTP and OUTN lines, equal and side by side, out to the logic
-rect metal2 -8.2 [expr {$outp_line - 0.15}] 19.8 [expr {$outp_line + 0.15}]
-rect metal2 -8.2 [expr {$outn_line - 0.15}] 19.8 [expr {$outn_line + 0.15}]
+# Past the latch they climb clear of the reset gates before running on, because the clock
+# on those gates would couple into one line more than into the other.
+set outn_high 7.0
+set outp_high 7.6
+rect metal2 -8.2 [expr {$lower_line - 0.15}] -0.45 [expr {$lower_line + 0.15}]
+rect metal2 -8.2 [expr {$upper_line - 0.15}] 0.15 [expr {$upper_line + 0.15}]
+rect metal2 -0.15 [expr {$lower_line - 0.15}] 0.15 [expr {$upper_line + 0.15}]
+rect metal2 -0.15 [expr {$lower_line - 0.15}] 11.2 [expr {$lower_line + 0.15}]
+rect metal2 0.45 [expr {$upper_line - 0.15}] 10.6 [expr {$upper_line + 0.15}]
+via via2 -0.7 [expr {$lower_line - 0.1}] -0.5 [expr {$lower_line + 0.1}]
+via via2 0.5 [expr {$upper_line - 0.1}] 0.7 [expr {$upper_line + 0.1}]
+rect metal3 -0.75 [expr {$lower_line - 0.15}] 0.75 [expr {$lower_line + 0.15}]
+rect metal3 0.45 [expr {$lower_line - 0.15}] 0.75 [expr {$upper_line + 0.15}]
+rect metal2 10.9 [expr {$lower_line - 0.15}] 11.2 [expr {$outn_high + 0.15}]
+rect metal2 10.3 [expr {$upper_line - 0.15}] 10.6 [expr {$outp_high + 0.15}]
+rect metal2 10.9 [expr {$outn_high - 0.15}] 19.8 [expr {$outn_high + 0.15}]
+rect metal2 10.3 [expr {$outp_high - 0.15}] 20.4 [expr {$outp_high + 0.15}]
 
 # XP and XN straps from the latch sources up through both pair rows to the capacitor gates
 foreach side {-1 1} net {XP XN} {
@@ -266,7 +283,7 @@ foreach side {-1 1} net {XP XN} {
     via via3 [expr {$x - 0.3}] 8.9 [expr {$x + 0.3}] 10.3
     foreach row {upper lower} {
         set y [dict get $rows $row y]
-        set bar [expr {$net eq "XP" ? $y - 0.8 : $y + 0.8}]
+        set bar [expr {$y + [dict get $rows $row $net]}]
         via via3 [expr {$x - 0.3}] [expr {$bar + 0.1}] [expr {$x + 0.3}] [expr {$bar + 1.1}]
     }
     stack $x 25.65 25.905 4
@@ -317,8 +334,10 @@ rect metal3 -18.4 1.75 -17.6 2.05
 rect metal3 -18.4 27.65 -17.6 27.95
 via via3 -18.2 27.7 -17.8 27.9
 via via2 -18.2 27.7 -17.8 27.9
-rect metal2 -18.4 27.65 -0.3 27.95
 via via1 -0.8 27.7 -0.4 27.9
+
+# The line runs on over M22 as far as over M21, so that the clock edge reaches XN as it reaches XP.
+rect metal2 -18.4 27.65 18.4 27.95
 
 # SMALL LOGIC
 # Each column is one PMOS over one NMOS with their gates joined. Every output is a metal2
@@ -400,7 +419,7 @@ set a2 30.0
 set b1 31.6
 set b2 33.2
 set d 34.8
-foreach {name_p name_n x} [list M27 M28 $s1 M29 M30 $s2 M31 M32 $s3 M33 M34 $s4] {
+foreach {name_p name_n x} [list M29 M30 $s1 M27 M28 $s2 M33 M34 $s3 M31 M32 $s4] {
     column $name_p $name_n $x
     to_vdd [expr {$x - 0.255}]
     to_vss [expr {$x - 0.255}]
@@ -409,7 +428,7 @@ foreach {name_p name_n x} [list M27 M28 $s1 M29 M30 $s2 M31 M32 $s3 M33 M34 $s4]
 
 # The series PMOS share their middle node above the strips and the parallel NMOS their
 # output below them. The output line jogs round the NMOS arm to reach that bridge.
-foreach {first second p_first p_second n_first n_second} [list $a1 $a2 M11 M12 M13 M14 $b1 $b2 M15 M16 M17 M18] {
+foreach {first second p_first p_second n_first n_second} [list $a1 $a2 M15 M16 M17 M18 $b1 $b2 M11 M12 M13 M14] {
     column $p_first $n_first $first
     column $p_second $n_second $second
     to_vdd [expr {$first - 0.255}]
@@ -431,20 +450,22 @@ to_vss [expr {$d - 0.255}]
 output [expr {$d + 0.255}] 7.5 1.65
 
 # links between the columns
-rect metal3 19.65 [expr {$outp_line - 0.15}] [expr {$s1 - 0.45}] [expr {$outp_line + 0.15}]
-via via2 19.6 [expr {$outp_line - 0.1}] 19.8 [expr {$outp_line + 0.1}]
-arm $s1 $outp_line
-rect metal3 19.65 [expr {$outn_line - 0.15}] [expr {$s2 - 0.45}] [expr {$outn_line + 0.15}]
-via via2 19.6 [expr {$outn_line - 0.1}] 19.8 [expr {$outn_line + 0.1}]
-arm $s2 $outn_line
+rect metal3 19.5 [expr {$lower_line - 0.15}] [expr {$s1 - 0.45}] [expr {$lower_line + 0.15}]
+rect metal3 19.5 [expr {$lower_line - 0.15}] 19.8 [expr {$outn_high + 0.15}]
+via via2 19.55 [expr {$outn_high - 0.1}] 19.75 [expr {$outn_high + 0.1}]
+arm $s1 $lower_line
+rect metal3 20.1 [expr {$upper_line - 0.15}] [expr {$s2 - 0.45}] [expr {$upper_line + 0.15}]
+rect metal3 20.1 [expr {$upper_line - 0.15}] 20.4 [expr {$outp_high + 0.15}]
+via via2 20.15 [expr {$outp_high - 0.1}] 20.35 [expr {$outp_high + 0.1}]
+arm $s2 $upper_line
 lassign $track_y t1 t2 t3 t4
 track [expr {$s1 + 0.255}] $s3 $t1
 track [expr {$s2 + 0.255}] $s4 $t2
 track [expr {$s3 + 0.255}] $b1 $t3
 track [expr {$s4 + 0.255}] $a1 $t4
 track [expr {$a2 + 0.255}] $b2 $t4
-track [expr {$b2 + 0.255}] $d $t2
-track [expr {$b2 + 0.255}] $a2 $outp_line
+track [expr {$a2 + 0.255}] $d $t2
+track [expr {$b2 + 0.255}] $a2 $lower_line
 
 # DEC out to the right edge
 rect metal3 [expr {$d + 0.105}] [expr {$t3 - 0.15}] 36.8 [expr {$t3 + 0.15}]
@@ -454,18 +475,18 @@ via via2 [expr {$d + 0.155}] [expr {$t3 - 0.1}] [expr {$d + 0.355}] [expr {$t3 +
 name TAIL metal4 0 20.0
 name XP metal4 -4.7 16.0
 name XN metal4 4.7 16.0
-name OUTP metal2 12.0 $outp_line
-name OUTN metal2 12.0 $outn_line
+name OUTP metal2 -4.0 $lower_line
+name OUTN metal2 -4.0 $upper_line
 name EVAL metal3 [expr {$k1 + 0.4}] $t3
 name EVAL_N_BUF metal4 -18.0 15.0
-name OUTP_N metal3 [expr {$s2 + 0.3}] $t1
-name OUTN_N metal3 [expr {$s3 + 0.3}] $t2
-name OUTP_BUF metal3 [expr {$a1 + 0.3}] $t3
-name OUTN_BUF metal3 [expr {$a1 - 1.0}] $t4
-name Q metal3 [expr {$b1 + 0.3}] $t4
-name Q_N metal3 [expr {$b2 + 0.7}] $t2
-name Q_STACK metal1 [expr {($a1 + $a2) / 2}] 7.55
-name Q_N_STACK metal1 [expr {($b1 + $b2) / 2}] 7.55
+name OUTN_N metal3 [expr {$s2 + 0.3}] $t1
+name OUTP_N metal3 [expr {$s3 + 0.3}] $t2
+name OUTN_BUF metal3 [expr {$a1 + 0.3}] $t3
+name OUTP_BUF metal3 [expr {$a1 - 1.0}] $t4
+name Q_N metal3 [expr {$b1 + 0.3}] $t4
+name Q metal3 [expr {$b1 + 0.3}] $lower_line
+name Q_N_STACK metal1 [expr {($a1 + $a2) / 2}] 7.55
+name Q_STACK metal1 [expr {($b1 + $b2) / 2}] 7.55
 
 # PORTS
 pin VDD metal1 0 30.8
