@@ -1,14 +1,16 @@
 Drawn blocks
 ============
 
-The sense pair, self-bias, start-up circuit and trim DAC are drawn by one
-Magic Tcl script each in ``layout/``, with the PDK's device generators.
+The sense pair, self-bias, start-up circuit, trim DAC and comparator are
+drawn by one Magic Tcl script each in ``layout/``, with the PDK's device generators.
 ``make layout`` runs every script in batch under ``build/layout/CELL/`` and
 copies ``CELL.gds`` to ``build/layout/``. Each block has its own
 configuration (``signoff/CELL.toml``, kind analog) with DRC in the PDK's
 KLayout deck, LVS, a capacitance-only extraction and one row on the block
 alone. The leaf-cell list that the chain configurations include names the
-four layouts, so every chain row simulates their extracted netlists.
+first four layouts, so every chain row simulates their extracted netlists.
+The comparator is not named there yet, and the chain still simulates its
+schematic.
 
 The sense pair is the only block whose wells sit on signal nodes (the
 follower wells on S1 and S2), so it carries a substrate ring. The ring is
@@ -22,6 +24,27 @@ of S1 and S2 in the merged extraction, and the ac bench at ss_cold (the four
 drawn blocks extracted, the rest schematic) read 2.278 GHz at code 32 against 2.279 GHz without it,
 with the gain unchanged at every code. The substrate coupling of the chain
 is in doc/substrate.rst.
+
+The comparator's eight input units (40 um by 0.5 um, eight fingers each)
+are separate devices in two rows, M1A M2A M2B M1B over M2C M1C M1D M2D, with
+a dummy at each row end, so both sides share one centroid in x and in y.
+Three metal3 bars cross each row (TAIL, XP, XN). The lower row swaps XP
+with XN and INP with INN, so that each drain and each gate line has the
+same neighbours over the same length. The latch stacks M3 over M5 and M4
+over M6 mirrored about the centre line, with the resets beside them, and
+OUTP and OUTN run side by side through the gap between the PMOS and NMOS
+latch, where they swap places on the centre line. The clock buffer sits on
+the left and the output inverters, NOR latch and driver on the right.
+
+The first drawing read a systematic offset of 0.79 mV at tt without
+mismatch, and the clock line under the latch coupled more into OUTP than
+into OUTN. The crossing of the output lines and the swapped lower row took
+it to -0.32 mV, against 0.004 mV on the schematic. Over mismatch the drawn
+comparator reads 0.91 mV sigma (40 seeds) where the schematic reads
+0.68 mV on the same seeds, because the drawing adds about 20 fF on each
+output and 37 fF on each of XP and XN, with 10 fF between OUTP and OUTN
+and 8.5 fF between XP and XN (design failure note "Drawn comparator over
+its offset budget").
 
 The pictures in ``doc/layout/`` are written by ``scripts/layout_png.tcl``
 from the built GDS (``make layout-png``).
@@ -59,6 +82,13 @@ from the built GDS (``make layout-png``).
        cells among bit 5. The steering switches are grouped per bit in two
        mirrored rows, S1 above and S2 below one well tie.
      - step_linearity, 10 mismatch samples a corner, +-0.5 LSB
+   * - comparator
+     - 62.6 x 31.4
+     - Input units as M1A M2A M2B M1B over M2C M1C M1D M2D, dummies at
+       both ends of each row, XP/XN bars and INP/INN lines swapped in the
+       lower row. Latch halves and resets mirrored about the centre line,
+       OUTP and OUTN side by side and crossed on it.
+     - offset_sigma, 20 mismatch samples at tt, 1 mV sigma at most
 
 Extraction
 ----------
@@ -112,6 +142,17 @@ runs is that of the schematic devices and not of independent fingers; with
 the short followers, whose length deviation dominates, that is the more
 pessimistic of the two. The self-bias and start-up circuit, with 22 and 4
 devices, keep signoff's own extraction.
+
+The comparator is merged too (145 devices unmerged, 42 merged), but its
+four input units a side share all four nets and their size, and merging
+them into one device would leave one mismatch draw a side where the
+schematic has four (the pair's share of the offset rises from 0.5 to
+0.8 mV). So a merged group whose nets, model and length belong to several
+schematic devices is split back into that many devices with equal shares
+of its fingers, and a group that does not share out evenly stops the
+script. The sense pair and the DAC have no such group, and their merged
+netlists are unchanged. ``tests/cases/merged_netlist_units.tcl`` checks
+that the comparator keeps four units of eight fingers a side.
 
 PDK and tool traps
 ------------------

@@ -24,7 +24,7 @@ layout-png: layout
 # The chain simulates the sense pair and the trim DAC from Magic's extraction
 # with parallel fingers merged (scripts/merged_netlist.tcl), which holds the
 # same capacitors and junctions as the unmerged one in a tenth of the devices.
-MERGED := sense_pair trim_dac
+MERGED := sense_pair trim_dac comparator
 layout: $(MERGED:%=$(BUILD)/layout/%.merged.spice)
 
 $(BUILD)/layout/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice scripts/merged_netlist.tcl

@@ -14,6 +14,12 @@
 # of each net against each body, and merged, whose fingers then share those
 # sums equally. Each junction keeps the area and perimeter of the unmerged
 # extraction, and every capacitor is kept as Magic writes it.
+#
+# A merged group whose nets, model and length belong to several devices of
+# the schematic is split back into that many devices with equal shares of
+# its fingers, so that each keeps a mismatch draw of its own as in the
+# schematic (the comparator's input units). A group whose fingers do not
+# share out evenly stops the script.
 
 crashbackups stop
 drc off
@@ -24,12 +30,36 @@ if {$cell eq "" || ![file exists $schematic] || ![file exists $cell.gds]} {
     exit 1
 }
 
-# PORT ORDER OF THE SCHEMATIC
+proc si {text} {
+    if {![regexp {^([0-9.e+-]+)([a-zA-Z]?)$} $text -> value unit]} {
+        error "merged_netlist: cannot read the value $text"
+    }
+    return [expr {$value * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $unit]}]
+}
+
+# Devices of one group: drain and source in either order, gate, body, model
+# and length to the nanometre.
+proc group_key {drain gate source body model length} {
+    set ends [lsort [list $drain $source]]
+    return [list {*}$ends $gate $body $model [expr {round([si $length] * 1e9)}]]
+}
+
+# PORT ORDER AND DEVICES OF THE SCHEMATIC
 set ports {}
+set schematic_devices {}
+set inside 0
 set in [open $schematic]
 while {[gets $in line] >= 0} {
-    if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $cell} {
+    set head [string tolower [lindex $line 0]]
+    if {$head eq ".subckt" && [lindex $line 1] eq $cell} {
         set ports [lrange $line 2 end]
+        set inside 1
+    } elseif {$head eq ".ends"} {
+        set inside 0
+    } elseif {$inside && [string match -nocase x* $head] && [llength $line] >= 6} {
+        lassign [lrange $line 1 5] drain gate source body model
+        if {![regexp { l=([^ ]+)} $line -> length]} continue
+        dict incr schematic_devices [group_key $drain $gate $source $body $model $length]
     }
 }
 close $in
@@ -58,13 +88,6 @@ extract all
 ext2spice -o $cell.unmerged.spice
 ext2spice merge conservative
 ext2spice -o $cell.raw.spice
-
-proc si {text} {
-    if {![regexp {^([0-9.e+-]+)([a-zA-Z]?)$} $text -> value unit]} {
-        error "merged_netlist: cannot read the value $text"
-    }
-    return [expr {$value * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $unit]}]
-}
 
 # Magic names a net inside a generator cell as cell/net.
 proc device_lines {file} {
@@ -136,8 +159,28 @@ foreach line [device_lines $cell.raw.spice] {
             }
             lappend fields $field
         }
-        puts $out "[join $fields " "] pre_layout=0"
-        incr devices
+        set fingers 1
+        regexp { M=([0-9]+)} $line -> fingers
+        if {![regexp { l=([^ ]+)} $line -> length]} {
+            puts stderr "merged_netlist: no l in: $line"
+            exit 1
+        }
+        set key [group_key $drain $gate $source $body [lindex $line 5] $length]
+        set copies 1
+        if {[dict exists $schematic_devices $key]} {
+            set copies [dict get $schematic_devices $key]
+        }
+        if {$fingers % $copies != 0} {
+            puts stderr "merged_netlist: $fingers fingers on [lrange $line 1 5] do not share out among $copies devices of the schematic"
+            exit 1
+        }
+        set share [expr {$fingers / $copies}]
+        set fields [lreplace $fields 0 0]
+        set fields [lmap field $fields {expr {[string match M=* $field] ? "M=$share" : $field}}]
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            puts $out "X$devices [join $fields " "] pre_layout=0"
+            incr devices
+        }
     } elseif {[string match {[XR]*} $line]} {
         # Resistors and capacitors of the kit, as Magic writes them
         foreach net [lrange $line 1 2] { dict set terminals $net 1 }

@@ -1,0 +1,18 @@
+comparator bisection on a deck whose comparator has no DEC
+* expect: error
+.param vdiff=0
+vsup VDD 0 1.2
+vinp INP 0 {0.15 + 0.5*vdiff}
+vinn INN 0 {0.15 - 0.5*vdiff}
+bout OUT 0 v = (v(inp) - v(inn) > 0.3m) ? v(vdd) : 0
+.control
+save v(vdd) v(out)
+let bisect_low = -4e-3
+let bisect_high = 4e-3
+let bisect_steps = 10
+let bisect_step = 0.1e-9
+let bisect_stop = 1e-9
+source $ROOT/benches/measure/comparator_bisect.ctl
+print offset_mv
+.endc
+.end
