@@ -27,7 +27,7 @@ cdec DEC VSS 10f
 
 .control
 save v(vdd) v(dec)
-* The range holds more than 5 sigma of the schematic's 0.75 mV at tt. Ten
+* The range holds more than 4 sigma of the drawn comparator at tt. Ten
 * steps leave 10 uV, where the decision still settles within the 5 ns of
 * evaluation.
 let bisect_low = -4e-3
