@@ -21,10 +21,11 @@ layout-png: layout
 	tclsh scripts/layout_png.tcl $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 # MERGED EXTRACTIONS
-# The chain simulates the sense pair and the trim DAC from Magic's extraction
-# with parallel fingers merged (scripts/merged_netlist.tcl), which holds the
-# same capacitors and junctions as the unmerged one in a tenth of the devices.
-MERGED := sense_pair trim_dac input_switches swap_switches out_buffer
+# The chain simulates every drawn block but the self-bias and the start-up
+# circuit from Magic's extraction with parallel fingers merged
+# (scripts/merged_netlist.tcl), which holds the same capacitors and junctions
+# as the unmerged one in a tenth of the devices.
+MERGED := sense_pair trim_dac input_switches swap_switches out_buffer comparator
 layout: $(MERGED:%=$(BUILD)/layout/%.merged.spice)
 
 $(BUILD)/layout/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice scripts/merged_netlist.tcl
