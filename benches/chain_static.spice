@@ -30,5 +30,5 @@ xloadr VDD OUTR VSS pad_load
 * sits in its off state. Newton then fails at every point, and at ss_cold
 * gmin stepping too at some codes, which can end in a transient op. These
 * guesses pick one latch state and the running bias and move no solution.
-.nodeset v(xdut.xana.xcmp.q)=0 v(xdut.xana.xcmp.qb)=1 v(xdut.xana.cmpp)=0.06 v(xdut.xana.cmpn)=0.06
+.nodeset v(xdut.xana.xcmp.q)=0 v(xdut.xana.xcmp.q_n)=1 v(xdut.xana.cmpp)=0.06 v(xdut.xana.cmpn)=0.06
 .nodeset v(xdut.xana.vbp)=0.49 v(xdut.xana.nb)=0.48
