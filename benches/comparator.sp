@@ -18,8 +18,8 @@ proberail comparator decisions, hold through the reset phase and input offset
 * SUPPLY AND CLOCK
 vsup VDD 0 {vdd}
 vgnd VSS 0 0
-vclk CLK_S 0 pulse(0 {vdd} 5n {edge} {edge} 4.95n {period})
-rclk CLK_S CLK 25
+veval EVAL_N_S 0 pulse(0 {vdd} 5n {edge} {edge} 4.95n {period})
+reval EVAL_N_S EVAL_N 25
 
 * STEP TESTS
 * differences in mV: 50 -50 2 -2 0.5 -0.5 50 -0.5 -50 0.5
@@ -44,7 +44,7 @@ rinn INN_S INN 25
 cinp INP VSS 20f
 cinn INN VSS 20f
 
-xdut VDD VSS INP INN CLK DEC comparator
+xdut VDD VSS INP INN EVAL_N DEC comparator
 * logic input and wire
 cdec DEC VSS 10f
 

@@ -293,18 +293,28 @@ Extraction
 ----------
 
 Magic's extraction for the PDK has no n-well capacitance. The wells of M1
-and M2 sit on S1 and S2, so the top level carries the PDK's n-well junction
-(``ddnwpsub``) on each, sized to the drawn wells (two wells a side, each
-23.51 um2 with 20.23 um of edge). Taken off S1, the junction lowers the
-capacitance that a test current into S1 sees at 100 MHz by 25.0 fF at
-ss_cold. The wires between blocks (S1, S2, VBP and
-the logic lines) are drawn in no block, so their estimates also stay in the
-top level. Nothing there is counted twice: the schematics of the sense pair
-and the DAC hold no capacitor at all, and their extractions hold wiring
-capacitance but no n-well junction, so the top level's junctions and wire
-estimates are the only ones of their kind on S1 and S2 in both runs. We
-read this in the netlists that ``signoff run signoff/proberail.toml``
-simulates (``build/signoff/proberail/netlists/``).
+and M2 sit on S1 and S2, so the level above the analog block in
+``spice/proberail.spice`` carries the PDK's n-well junction (``ddnwpsub``)
+on each, sized to the drawn wells (two wells a side, each 23.51 um2 with
+20.23 um of edge), beside the 2 ohm output path from each follower to its
+pad. Taken off S1, the junction lowers the capacitance that a test current
+into S1 sees at 100 MHz by 25.0 fF at ss_cold. The analog block itself
+(``proberail_analog``) holds devices only, so it can stand as the
+reference of LVS.
+
+The wires between blocks (S1, S2, VBP, the crossbar's outputs and the logic
+lines) are drawn in no block, so their estimates stay in
+``spice/wire_estimates.spice`` (``block_wires``), which every run carries.
+The same file holds the wiring inside the leaf cells (``leaf_wires``),
+sized from each block's extraction: the gate lines G1 and G2 (9.2 fF),
+out_buffer's gate (10.1 fF) and output (64.9 fF), and the comparator's
+internal nets. Only the configurations that run the leaf schematics
+(``signoff/substrate.toml`` and ``signoff/noise_schematic.toml``) attach it,
+through ``spice/schematic_side.spice``; the chain runs the extractions,
+which hold that wiring themselves. Nothing is counted twice: no schematic
+holds a capacitor, and no extraction an n-well junction. We read this in
+the netlists that ``signoff run signoff/proberail.toml`` simulates
+(``build/signoff/proberail/netlists/``).
 
 The extracted wiring on S1 is 48.4 fF in the sense pair (about 33 fF of it
 between neighbouring metal1 strips inside the devices) and 18 fF in the DAC.
@@ -314,18 +324,70 @@ Merged fingers
 
 Magic extracts every finger as a device of its own: 82 in the sense pair
 and 229 in the DAC, where the schematics hold 4 and 22. With them, one
-sample of the offset bench took 10 to 11 CPU minutes at tt against about 3 on the
-schematic, and the offset row runs 30 samples. So the chain simulates the
-sense pair and the DAC from ``scripts/merged_netlist.tcl``, which ``make
-layout`` runs in Magic on each built GDS: the same flat capacitance-only
-extraction with ``ext2spice merge conservative``, which folds the fingers
-that share all four nets and their size into one device with M fingers.
-Merging keeps the junction areas of only one finger or one diffusion, so
-the script also extracts unmerged, sums the drain and source area and
-perimeter of each net against each body, and shares those sums among the
-merged fingers. Each block's configuration names the merged netlist
-(``extracted``), so signoff's pex check compares it with the schematic and
-with its own extraction there.
+sample of the offset bench took 10 to 11 CPU minutes at tt against about 3
+on the schematic, and the offset row runs 30 samples. So the chain
+simulates every drawn block but the self-bias and the start-up circuit
+from ``scripts/merged_netlist.tcl``, which ``make layout`` runs in Magic on
+each built GDS: a flat capacitance-only extraction with ``ext2spice merge
+conservative``, which folds the fingers that share all four nets and their
+size into one device with M fingers. Merging keeps the junction areas of
+only one finger or one diffusion, so the script also extracts unmerged,
+sums the drain and source area and perimeter of each net against each
+body, and shares those sums among the merged fingers. Each block's
+configuration names the merged netlist (``extracted``), so signoff's pex
+check compares it with the schematic and with its own extraction there.
+
+KLayout writes the flat layout that the script extracts, with the labels of
+the generator cells dropped, as signoff does for its own extraction.
+Magic's own ``flatten`` lost out_buffer's rppd resistor, and the merged
+netlist then had the termination switch's drain on a net of its own. The
+script now stops when a device kind of the schematic is missing from the
+extraction. On the sense pair, DAC and both switch blocks the KLayout path
+gives the same devices and the same capacitance between every pair of
+named nets as the Magic path did; only the names of unlabelled internal
+nets differ.
+
+A merged group whose nets, model and length belong to several devices of
+the schematic is split back into that many devices with equal shares of
+the fingers, so each keeps a mismatch draw of its own as in the schematic.
+The comparator's four input units a side stay four devices this way
+(``tests/cases/merged_netlist_units.tcl``). The device counts that the
+chain simulates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Schematic
+     - Extracted
+     - Merged
+   * - sense_pair
+     - 4
+     - 82
+     - 6
+   * - trim_dac
+     - 22
+     - 229
+     - 23
+   * - out_buffer
+     - 3
+     - 41
+     - 3
+   * - input_switches
+     - 7
+     - 74
+     - 7
+   * - swap_switches
+     - 4
+     - 16
+     - 4
+   * - comparator
+     - 41
+     - 145
+     - 42
+
+The sense pair's and the DAC's extra merged devices are their dummies, and
+the comparator's is its group of dummies.
 
 What we compared, for the sense pair and the DAC, against signoff's own
 unmerged extraction: the wiring capacitance on every net is the same
