@@ -14,3 +14,9 @@ xbterm MUX_BUF MUX VDD VSS sg13g2_buf_2
 * BUFFER AND PAD LOAD
 xbuft VDD VSS S1 OUTT_PIN MUX_BUF out_buffer
 xloadt VDD OUTT VSS pad_load
+
+* CROSSBAR AT REST
+* Both paths of the comparator's crossbar hang on the pad, switched off.
+* The far output sits at a pad level, quiet.
+xswap VSS OUTT OUTR_REST VSS VSS CMPP CMPN swap_switches
+vrest OUTR_REST VSS dc 0.15

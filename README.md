@@ -115,10 +115,18 @@ and parts that are not built stand in signoff/pending, which CI prints.
 | self_bias | 39.5 x 15.4 | loop current 24 to 51 uA, 20 to 60 uA | signoff/self_bias.toml |
 | startup | 21.3 x 5.2 | bias start-up, 2 us max | signoff/startup.toml |
 | trim_dac | 41.6 x 28.2 | step linearity over 10 mismatch samples, +-0.5 LSB | signoff/trim_dac.toml |
+| out_buffer | 31.6 x 32.5 | gain IN to OUT at 100 MHz 0.530 at ff_hot, 0.41 min | signoff/out_buffer.toml |
+| input_switches | 23.1 x 14.4 | TAP to G1 and REF to G2 38.8 ohm at ss_cold, 50 ohm max | signoff/input_switches.toml |
+| swap_switches | 14.1 x 8.3 | each crossbar path 85.7 ohm at ss_cold, 640 ohm max | signoff/swap_switches.toml |
+| comparator | 62.6 x 31.4 | offset sigma over 20 mismatch samples at tt 1.045 mV, 1 mV max, not met | signoff/comparator.toml |
 
 Each block's configuration runs the PDK's KLayout DRC deck, LVS and a
-capacitance-only extraction. The matching and the extraction are described
-in doc/layout.rst, with a picture of each block in doc/layout/.
+capacitance-only extraction, and the chain simulates every block from its
+extraction, with parallel fingers merged for all but the self-bias and the
+start-up circuit. The matching and the extraction are described in
+doc/layout.rst, with a picture of each block in doc/layout/. The drawn
+comparator misses its own offset budget (doc/failures/comparator_drawn_offset.rst),
+and the chain's calibrated offset holds with it.
 
 ### CPU time
 
@@ -218,7 +226,7 @@ SENSE_R).
 | xschem/ | leaf cells: input_switches, sense_pair, self_bias, startup, trim_dac, out_buffer, swap_switches, comparator |
 | spice/proberail.spice | hand-written top level: the analog block proberail_analog (leaf cells and the kit standard cells on every logic input and on DEC, devices only) and the level above it with the n-well and output path estimates |
 | spice/wire_estimates.spice | wire estimates between blocks, which every run carries, and inside the leaf cells, which runs on the leaf schematics attach through spice/schematic_side.spice |
-| layout/ | one Magic script for each drawn block: sense_pair, self_bias, startup, trim_dac |
+| layout/ | one Magic script for each drawn block: sense_pair, self_bias, startup, trim_dac, out_buffer, input_switches, swap_switches, comparator |
 | rtl/ | cal_ctrl, its late decision select, and its two-vector wrapper for Verilator and d_cosim |
 | model/ | Verilog-A model of the chain and of the comparator (doc/model.rst) |
 | flow/ | cal_ctrl through the PDK's stock OpenROAD flow (doc/flow.rst) |

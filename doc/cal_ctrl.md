@@ -221,7 +221,12 @@ code 32 with cal high and no logic, and averages G1 - G2 from 100 to 400 ns in t
 cases: TAP at -0.3 V, a 250 mV 1 GHz tone on TAP, and both. The rows gate_shift_tt, gate_shift_ss_cold and gate_shift_ff_hot bound
 each case to +-0.15 mV at every corner, the part of the offset row's 1.5 mV that the
 residual budget (one step, DNL and search asymmetry, 1.35 mV) leaves free. The planted
-fault tap_shunt_gate is aimed at the row at tt, so that it reruns one corner. `signoff sim signoff/proberail.toml gate_shift`,
+fault tap_shunt_open is aimed at the row at tt, so that it reruns one corner. It leaves
+the shunt off MID in the layout and in the schematic alike, since the chain simulates the
+drawn block, and the row reads -11.2 mV at tt, the worst of its three cases (input
+switches drawn and extracted, `signoff sim` of a patched copy).
+The table below was run before the input switches were drawn, when the planted fault
+(then tap_shunt_gate) tied the shunt's gate to VSS in the schematic. `signoff sim signoff/proberail.toml gate_shift`,
 without mismatch (sense pair, self-bias, start-up and trim DAC extracted, every other
 block from its schematic), in uV:
 
