@@ -94,21 +94,21 @@ rect metal1 20.0 9.0 21.0 9.6
 # Two rows of four units, M1 as A and M2 as B: A B B A over B A A B, so both sides share one
 # centroid in x and in y. A dummy closes each row end. Each unit has its source on the five
 # outer and even strips and its drain on the four odd ones. Three metal3 bars cross each row,
-# TAIL and then XP and XN side by side over the same length. The lower row swaps XP with XN
-# and INP with INN, so that each drain and each gate line lies next to TAIL and to the other
-# side's lines for the same length.
+# with TAIL between XP and XN so that the two drain bars see each other only past it. The
+# lower row swaps XP with XN and INP with INN, so that each drain and each gate line has the
+# same neighbours over the same length.
 set unit_w 5
 set unit_l 0.5
 set unit [dict merge $pmos $gates_up [list w $unit_w l $unit_l nf 8]]
 set unit_dummy [dict merge $pmos $gates_up [list w $unit_w l $unit_l nf 2]]
 set pair_x {-12 -4 4 12}
 set rows [dict create \
-    upper {y 21.0 order {M1A M2A M2B M1B} INP 24.45 INN 25.15 XP -0.8 XN 0.8} \
-    lower {y 13.8 order {M2C M1C M1D M2D} INP 17.95 INN 17.25 XP 0.8 XN -0.8}]
+    upper {y 21.0 order {M1A M2A M2B M1B} INP 24.45 INN 25.15 XP -2.4 XN 0.8} \
+    lower {y 13.8 order {M2C M1C M1D M2D} INP 17.95 INN 17.25 XP 0.8 XN -2.4}]
 
 foreach row {upper lower} {
     set y [dict get $rows $row y]
-    set tail_bar [list [expr {$y - 2.4}] [expr {$y - 1.2}]]
+    set tail_bar [list [expr {$y - 0.8}] [expr {$y + 0.4}]]
     set xp_bar [list [expr {$y + [dict get $rows $row XP]}] [expr {$y + [dict get $rows $row XP] + 1.2}]]
     set xn_bar [list [expr {$y + [dict get $rows $row XN]}] [expr {$y + [dict get $rows $row XN] + 1.2}]]
     foreach {net bar} [list TAIL $tail_bar XP $xp_bar XN $xn_bar] {
@@ -194,7 +194,7 @@ rect metal4 -0.5 11.4 0.5 29.9
 via via3 -0.4 28.4 0.4 29.8
 foreach row {upper lower} {
     set y [dict get $rows $row y]
-    via via3 -0.4 [expr {$y - 2.3}] 0.4 [expr {$y - 1.3}]
+    via via3 -0.4 [expr {$y - 0.7}] 0.4 [expr {$y + 0.3}]
 }
 
 # LATCH
