@@ -103,14 +103,15 @@ set unit [dict merge $pmos $gates_up [list w $unit_w l $unit_l nf 8]]
 set unit_dummy [dict merge $pmos $gates_up [list w $unit_w l $unit_l nf 2]]
 set pair_x {-12 -4 4 12}
 set rows [dict create \
-    upper {y 21.0 order {M1A M2A M2B M1B} INP 24.45 INN 25.15 XP -2.4 XN 0.8} \
-    lower {y 13.8 order {M2C M1C M1D M2D} INP 17.95 INN 17.25 XP 0.8 XN -2.4}]
+    upper {y 21.0 order {M1A M2A M2B M1B} INP 24.45 INN 25.15 XP -2.2 XN 1.0} \
+    lower {y 13.8 order {M2C M1C M1D M2D} INP 17.95 INN 17.25 XP 1.0 XN -2.2}]
+set bar_width 0.8
 
 foreach row {upper lower} {
     set y [dict get $rows $row y]
-    set tail_bar [list [expr {$y - 0.8}] [expr {$y + 0.4}]]
-    set xp_bar [list [expr {$y + [dict get $rows $row XP]}] [expr {$y + [dict get $rows $row XP] + 1.2}]]
-    set xn_bar [list [expr {$y + [dict get $rows $row XN]}] [expr {$y + [dict get $rows $row XN] + 1.2}]]
+    set tail_bar [list [expr {$y - 0.6}] [expr {$y - 0.6 + $bar_width}]]
+    set xp_bar [list [expr {$y + [dict get $rows $row XP]}] [expr {$y + [dict get $rows $row XP] + $bar_width}]]
+    set xn_bar [list [expr {$y + [dict get $rows $row XN]}] [expr {$y + [dict get $rows $row XN] + $bar_width}]]
     foreach {net bar} [list TAIL $tail_bar XP $xp_bar XN $xn_bar] {
         lassign $bar b0 b1
         rect metal3 -16.0 $b0 16.0 $b1
@@ -194,7 +195,7 @@ rect metal4 -0.5 11.4 0.5 29.9
 via via3 -0.4 28.4 0.4 29.8
 foreach row {upper lower} {
     set y [dict get $rows $row y]
-    via via3 -0.4 [expr {$y - 0.7}] 0.4 [expr {$y + 0.3}]
+    via via3 -0.4 [expr {$y - 0.5}] 0.4 [expr {$y + 0.1}]
 }
 
 # LATCH
@@ -259,8 +260,8 @@ rect metal3 1.9 3.5 13.1 5.1
 # OUTP and OUTN lines, equal and side by side, out to the logic
 # Past the latch they climb clear of the reset gates before running on, because the clock
 # on those gates would couple into one line more than into the other.
-set outn_high 7.0
-set outp_high 7.6
+set outn_high 6.9
+set outp_high 8.0
 rect metal2 -8.2 [expr {$lower_line - 0.15}] -0.45 [expr {$lower_line + 0.15}]
 rect metal2 -8.2 [expr {$upper_line - 0.15}] 0.15 [expr {$upper_line + 0.15}]
 rect metal2 -0.15 [expr {$lower_line - 0.15}] 0.15 [expr {$upper_line + 0.15}]
@@ -284,7 +285,7 @@ foreach side {-1 1} net {XP XN} {
     foreach row {upper lower} {
         set y [dict get $rows $row y]
         set bar [expr {$y + [dict get $rows $row $net]}]
-        via via3 [expr {$x - 0.3}] [expr {$bar + 0.1}] [expr {$x + 0.3}] [expr {$bar + 1.1}]
+        via via3 [expr {$x - 0.3}] [expr {$bar + 0.1}] [expr {$x + 0.3}] [expr {$bar + $bar_width - 0.1}]
     }
     stack $x 25.65 25.905 4
 }
