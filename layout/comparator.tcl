@@ -216,13 +216,13 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
     place $n_name sg13g2::sg13_lv_nmos $latch_n $x $latch_n_y
 
     # PMOS: sources to the XP or XN bar, drains to the output bar under it
-    rect metal3 [expr {$x - 2.8}] 6.8 [expr {$x + 2.8}] 8.3
+    rect metal3 [expr {$x - 2.8}] 7.2 [expr {$x + 2.8}] 8.0
     for {set i 0} {$i <= 8} {incr i} {
         set xs [strip $x 0.25 8 $i]
         if {$i % 2 == 0} {
             stack $xs 8.9 10.3
         } else {
-            stack $xs 6.9 8.2
+            stack $xs 7.3 7.9
         }
     }
 
@@ -232,7 +232,7 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
         if {$i % 2 == 0} {
             rect metal1 [expr {$xs - 0.13}] $vss_top [expr {$xs + 0.13}] 3.5
         } else {
-            stack $xs 3.6 5.0
+            stack $xs 4.0 4.6
         }
     }
 
@@ -243,8 +243,8 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
     # drain strap: PMOS bar, NMOS bar and the line of this column's output
     set strap [expr {$x + $side * 1.5}]
     rect metal4 [expr {$strap - 0.4}] 3.5 [expr {$strap + 0.4}] 8.3
-    via via3 [expr {$strap - 0.3}] 6.9 [expr {$strap + 0.3}] 8.2
-    via via3 [expr {$strap - 0.3}] 3.6 [expr {$strap + 0.3}] 5.0
+    via via3 [expr {$strap - 0.3}] 7.3 [expr {$strap + 0.3}] 7.9
+    via via3 [expr {$strap - 0.3}] 4.0 [expr {$strap + 0.3}] 4.6
     rect metal3 [expr {$strap - 0.3}] [expr {$upper_line - 0.15}] [expr {$strap + 0.3}] [expr {$upper_line + 0.15}]
     via via2 [expr {$strap - 0.2}] [expr {$upper_line - 0.1}] [expr {$strap + 0.2}] [expr {$upper_line + 0.1}]
     via via3 [expr {$strap - 0.2}] [expr {$upper_line - 0.1}] [expr {$strap + 0.2}] [expr {$upper_line + 0.1}]
@@ -254,8 +254,8 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
 }
 
 # output bars of the NMOS run out to the output resets
-rect metal3 -13.1 3.5 -1.9 5.1
-rect metal3 1.9 3.5 13.1 5.1
+rect metal3 -13.1 3.9 -1.9 4.7
+rect metal3 1.9 3.9 13.1 4.7
 
 # OUTP and OUTN lines, equal and side by side, out to the logic
 # Past the latch they climb clear of the reset gates before running on, because the clock
