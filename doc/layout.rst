@@ -401,11 +401,14 @@ only the total was compared again), and so is the junction area on every
 named net; the ac bench at ss_cold reads the same gain and bandwidth to the
 last digit printed (-5.997 dB and 2.289 GHz at code 32); one offset sample
 at tt without mismatch reads the same code and offset (31 and -0.404 mV).
-A merged device draws one width and length deviation for all its fingers,
-as the schematic's multi-finger devices do, so the mismatch of the chain
-runs is that of the schematic devices and not of independent fingers; with
-the short followers, whose length deviation dominates, that is the more
-pessimistic of the two. The self-bias and start-up circuit, with 22 and 4
+A merged device draws one set of deviations for all its fingers, as the
+schematic's multi-finger devices do. The kit scales the threshold and
+mobility draws with M times W times L, which is the same for both, and
+draws the length deviation on the same L. The width deviation, though, is
+drawn on one finger's width, a tenth of the schematic's W for the
+followers and an eighth for the comparator's units, so its relative share
+is that many times larger, which is pessimistic; signoff/pending lists it
+(merged_mismatch_width). The self-bias and start-up circuit, with 22 and 4
 devices, keep signoff's own extraction.
 
 The comparator is merged too (145 devices unmerged, 42 merged), but its

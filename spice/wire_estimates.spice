@@ -34,11 +34,11 @@ xcwire_outt OUTT VSS cparasitic C=64.9f
 xcwire_outr OUTR VSS cparasitic C=64.9f
 
 * comparator
-xcwire_dec DEC VSS cparasitic C=5f
-xcwire_xp XP VSS cparasitic C=10f
-xcwire_xn XN VSS cparasitic C=10f
-xcwire_tail TAIL VSS cparasitic C=10f
-xcwire_outp OUTP VSS cparasitic C=4f
-xcwire_outn OUTN VSS cparasitic C=4f
-xcwire_clk EVAL_N_BUF VSS cparasitic C=5f
+xcwire_dec DEC VSS cparasitic C=1.3f
+xcwire_xp XP VSS cparasitic C=38.8f
+xcwire_xn XN VSS cparasitic C=38.8f
+xcwire_tail TAIL VSS cparasitic C=42.3f
+xcwire_outp OUTP VSS cparasitic C=22.0f
+xcwire_outn OUTN VSS cparasitic C=21.6f
+xcwire_clk EVAL_N_BUF VSS cparasitic C=14.3f
 .ends leaf_wires
