@@ -208,8 +208,7 @@ drawing.
 The comparator's eight input units (40 um by 0.5 um, eight fingers each)
 are separate devices in two rows, M1A M2A M2B M1B over M2C M1C M1D M2D, with
 a dummy at each row end, so both sides share one centroid in x and in y.
-Three metal3 bars 0.8 um wide cross each row, with TAIL between XP and XN
-so that the two drain bars are shielded from each other. The lower row
+Three metal3 bars cross each row (TAIL, XP, XN). The lower row
 swaps XP with XN and INP with INN, so that each drain and each gate line
 has the same neighbours over the same length. The latch stacks M3 over M5 and M4
 over M6 mirrored about the centre line, with the resets beside them, and
@@ -220,14 +219,16 @@ the left and the output inverters, NOR latch and driver on the right.
 The first drawing read a systematic offset of 0.79 mV at tt without
 mismatch, and the clock line under the latch coupled more into OUTP than
 into OUTN. The crossing of the output lines and the swapped lower row took
-it to -0.32 mV, and the present drawing reads -0.41 mV, against 0.004 mV on
-the schematic. The extraction holds 38.8 fF on each of XP and XN (1.8 fF
-between them) and 22 fF on each output (8.3 fF between them). Over
-mismatch the drawn comparator reads 1.033 mV sigma on seeds 1 to 20, where
-the schematic reads 0.717 mV. Most of that difference comes from the
-mismatch draws falling on the devices in another order, and not from the
-wiring, which is worth about 5% of the sigma (design failure note "Drawn
-comparator over its offset budget").
+it to -0.32 mV, against 0.004 mV on the schematic. The extraction holds
+47.1 fF on each of XP and XN (8.5 fF between them) and 24 fF on each output
+(10 fF between them). Over mismatch the drawn comparator reads 1.045 mV
+sigma on seeds 1 to 20, where the schematic reads 0.717 mV. Most of that
+difference comes from the mismatch draws falling on the devices in another
+order, and not from the wiring, which is worth about 5% of the sigma.
+Three attempts on the wiring took the sigma to 1.033 mV but the systematic
+offset at ff_hot to -0.6 mV, where the chain's comparator bench then read
+two of its +-0.5 mV steps wrong, so this drawing is kept (design failure
+note "Drawn comparator over its offset budget").
 
 The pictures in ``doc/layout/`` are written by ``scripts/layout_png.tcl``
 from the built GDS (``make layout-png``).
@@ -287,8 +288,8 @@ from the built GDS (``make layout-png``).
    * - comparator
      - 62.6 x 31.4
      - Input units as M1A M2A M2B M1B over M2C M1C M1D M2D, dummies at
-       both ends of each row, TAIL bar between the XP and XN bars, XP/XN
-       bars and INP/INN lines swapped in the lower row. Latch halves and
+       both ends of each row, XP/XN bars and INP/INN lines swapped in the
+       lower row. Latch halves and
        resets mirrored about the centre line, OUTP and OUTN side by side
        and crossed on it.
      - offset_sigma, 20 mismatch samples at tt, 1 mV sigma at most

@@ -94,24 +94,23 @@ rect metal1 20.0 9.0 21.0 9.6
 # Two rows of four units, M1 as A and M2 as B: A B B A over B A A B, so both sides share one
 # centroid in x and in y. A dummy closes each row end. Each unit has its source on the five
 # outer and even strips and its drain on the four odd ones. Three metal3 bars cross each row,
-# with TAIL between XP and XN so that the two drain bars see each other only past it. The
-# lower row swaps XP with XN and INP with INN, so that each drain and each gate line has the
-# same neighbours over the same length.
+# TAIL and then XP and XN side by side over the same length. The lower row swaps XP with XN
+# and INP with INN, so that each drain and each gate line lies next to TAIL and to the other
+# side's lines for the same length.
 set unit_w 5
 set unit_l 0.5
 set unit [dict merge $pmos $gates_up [list w $unit_w l $unit_l nf 8]]
 set unit_dummy [dict merge $pmos $gates_up [list w $unit_w l $unit_l nf 2]]
 set pair_x {-12 -4 4 12}
 set rows [dict create \
-    upper {y 21.0 order {M1A M2A M2B M1B} INP 24.45 INN 25.15 XP -2.2 XN 1.0} \
-    lower {y 13.8 order {M2C M1C M1D M2D} INP 17.95 INN 17.25 XP 1.0 XN -2.2}]
-set bar_width 0.8
+    upper {y 21.0 order {M1A M2A M2B M1B} INP 24.45 INN 25.15 XP -0.8 XN 0.8} \
+    lower {y 13.8 order {M2C M1C M1D M2D} INP 17.95 INN 17.25 XP 0.8 XN -0.8}]
 
 foreach row {upper lower} {
     set y [dict get $rows $row y]
-    set tail_bar [list [expr {$y - 0.6}] [expr {$y - 0.6 + $bar_width}]]
-    set xp_bar [list [expr {$y + [dict get $rows $row XP]}] [expr {$y + [dict get $rows $row XP] + $bar_width}]]
-    set xn_bar [list [expr {$y + [dict get $rows $row XN]}] [expr {$y + [dict get $rows $row XN] + $bar_width}]]
+    set tail_bar [list [expr {$y - 2.4}] [expr {$y - 1.2}]]
+    set xp_bar [list [expr {$y + [dict get $rows $row XP]}] [expr {$y + [dict get $rows $row XP] + 1.2}]]
+    set xn_bar [list [expr {$y + [dict get $rows $row XN]}] [expr {$y + [dict get $rows $row XN] + 1.2}]]
     foreach {net bar} [list TAIL $tail_bar XP $xp_bar XN $xn_bar] {
         lassign $bar b0 b1
         rect metal3 -16.0 $b0 16.0 $b1
@@ -195,7 +194,7 @@ rect metal4 -0.5 11.4 0.5 29.9
 via via3 -0.4 28.4 0.4 29.8
 foreach row {upper lower} {
     set y [dict get $rows $row y]
-    via via3 -0.4 [expr {$y - 0.5}] 0.4 [expr {$y + 0.1}]
+    via via3 -0.4 [expr {$y - 2.3}] 0.4 [expr {$y - 1.3}]
 }
 
 # LATCH
@@ -216,13 +215,13 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
     place $n_name sg13g2::sg13_lv_nmos $latch_n $x $latch_n_y
 
     # PMOS: sources to the XP or XN bar, drains to the output bar under it
-    rect metal3 [expr {$x - 2.8}] 7.2 [expr {$x + 2.8}] 8.0
+    rect metal3 [expr {$x - 2.8}] 6.8 [expr {$x + 2.8}] 8.3
     for {set i 0} {$i <= 8} {incr i} {
         set xs [strip $x 0.25 8 $i]
         if {$i % 2 == 0} {
             stack $xs 8.9 10.3
         } else {
-            stack $xs 7.3 7.9
+            stack $xs 6.9 8.2
         }
     }
 
@@ -232,7 +231,7 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
         if {$i % 2 == 0} {
             rect metal1 [expr {$xs - 0.13}] $vss_top [expr {$xs + 0.13}] 3.5
         } else {
-            stack $xs 4.0 4.6
+            stack $xs 3.6 5.0
         }
     }
 
@@ -243,8 +242,8 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
     # drain strap: PMOS bar, NMOS bar and the line of this column's output
     set strap [expr {$x + $side * 1.5}]
     rect metal4 [expr {$strap - 0.4}] 3.5 [expr {$strap + 0.4}] 8.3
-    via via3 [expr {$strap - 0.3}] 7.3 [expr {$strap + 0.3}] 7.9
-    via via3 [expr {$strap - 0.3}] 4.0 [expr {$strap + 0.3}] 4.6
+    via via3 [expr {$strap - 0.3}] 6.9 [expr {$strap + 0.3}] 8.2
+    via via3 [expr {$strap - 0.3}] 3.6 [expr {$strap + 0.3}] 5.0
     rect metal3 [expr {$strap - 0.3}] [expr {$upper_line - 0.15}] [expr {$strap + 0.3}] [expr {$upper_line + 0.15}]
     via via2 [expr {$strap - 0.2}] [expr {$upper_line - 0.1}] [expr {$strap + 0.2}] [expr {$upper_line + 0.1}]
     via via3 [expr {$strap - 0.2}] [expr {$upper_line - 0.1}] [expr {$strap + 0.2}] [expr {$upper_line + 0.1}]
@@ -254,14 +253,14 @@ foreach side {-1 1} p_name {M3 M4} n_name {M5 M6} {
 }
 
 # output bars of the NMOS run out to the output resets
-rect metal3 -13.1 3.9 -1.9 4.7
-rect metal3 1.9 3.9 13.1 4.7
+rect metal3 -13.1 3.5 -1.9 5.1
+rect metal3 1.9 3.5 13.1 5.1
 
 # OUTP and OUTN lines, equal and side by side, out to the logic
 # Past the latch they climb clear of the reset gates before running on, because the clock
 # on those gates would couple into one line more than into the other.
-set outn_high 6.9
-set outp_high 8.0
+set outn_high 7.0
+set outp_high 7.6
 rect metal2 -8.2 [expr {$lower_line - 0.15}] -0.45 [expr {$lower_line + 0.15}]
 rect metal2 -8.2 [expr {$upper_line - 0.15}] 0.15 [expr {$upper_line + 0.15}]
 rect metal2 -0.15 [expr {$lower_line - 0.15}] 0.15 [expr {$upper_line + 0.15}]
@@ -285,7 +284,7 @@ foreach side {-1 1} net {XP XN} {
     foreach row {upper lower} {
         set y [dict get $rows $row y]
         set bar [expr {$y + [dict get $rows $row $net]}]
-        via via3 [expr {$x - 0.3}] [expr {$bar + 0.1}] [expr {$x + 0.3}] [expr {$bar + $bar_width - 0.1}]
+        via via3 [expr {$x - 0.3}] [expr {$bar + 0.1}] [expr {$x + 0.3}] [expr {$bar + 1.1}]
     }
     stack $x 25.65 25.905 4
 }

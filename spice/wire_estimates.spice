@@ -35,10 +35,10 @@ xcwire_outr OUTR VSS cparasitic C=64.9f
 
 * comparator
 xcwire_dec DEC VSS cparasitic C=1.3f
-xcwire_xp XP VSS cparasitic C=38.8f
-xcwire_xn XN VSS cparasitic C=38.8f
-xcwire_tail TAIL VSS cparasitic C=42.3f
-xcwire_outp OUTP VSS cparasitic C=22.0f
-xcwire_outn OUTN VSS cparasitic C=21.6f
-xcwire_clk EVAL_N_BUF VSS cparasitic C=14.3f
+xcwire_xp XP VSS cparasitic C=47.1f
+xcwire_xn XN VSS cparasitic C=47.2f
+xcwire_tail TAIL VSS cparasitic C=47.1f
+xcwire_outp OUTP VSS cparasitic C=24.0f
+xcwire_outn OUTN VSS cparasitic C=23.7f
+xcwire_clk EVAL_N_BUF VSS cparasitic C=14.4f
 .ends leaf_wires

@@ -2,7 +2,7 @@ Drawn comparator over its offset budget
 =======================================
 
 The drawn comparator (merged extraction, four input units a side kept
-apart) reads an offset sigma of 1.033 mV over the 20 samples of its row at
+apart) reads an offset sigma of 1.045 mV over the 20 samples of its row at
 tt (seeds 1 to 20), against the plan's 1 mV, so signoff/comparator.toml
 does not pass. The schematic reads 0.717 mV on the same seeds with the same
 bench. DRC and LVS pass on every drawing below.
@@ -77,10 +77,15 @@ the capacitances are summed from the merged extraction
      - 1.033
      - -0.41
 
-Each attempt lowered the sigma a little, and attempt 3 is the drawing
-committed. After it the clock still couples 0.31 fF into OUTP and 0.43 fF
-into OUTN. The device lines of the merged netlist kept the same order in
-all four drawings.
+Each attempt lowered the sigma a little, by 1% in all. The device lines of
+the merged netlist kept the same order in all four drawings. But attempt 3
+moved the systematic offset at ff_hot to -0.6 mV, and the comparator bench
+of the chain's sign-off run (``signoff/proberail.toml``, row
+comparator_decisions, steps of +-0.5 mV without mismatch) then read two
+wrong decisions at ff_hot (CI run of commit e5e86ea). The first drawing
+reads every decision right at all three corners (CI run of commit
+d7ac579), so it is the drawing kept. Its clock still couples 0.28 and
+0.56 fF into the two output lines before they cross.
 
 Why the wiring cannot close the gap
 -----------------------------------
@@ -134,5 +139,6 @@ Still open
   tight enough to judge 1 mV against a true value near 0.8 mV, or a lower
   latch contribution in the schematic (sizes or the XP/XN capacitors).
   Neither is part of the drawing.
-- The output lines still see 0.31 and 0.43 fF of the clock. It moves the
-  systematic offset and not the sigma.
+- The clock's coupling into the two output lines is still unequal. It
+  moves the systematic offset and not the sigma, and the +-0.5 mV decisions
+  of the comparator bench leave it little room at ff_hot.

@@ -38,10 +38,11 @@ on a fresh clone of this machine (commit 622a6d9; every configuration
 SIGNOFF PASS but proberail, SIGNOFF OPEN on the two supply-rejection rows
 that signoff/pending lists), worst value over the three corners tt,
 ss_cold and ff_hot, and over the mismatch samples of each row that has them
-(10 at each corner in pad mode, 3 in mux mode). The run simulates the sense
-pair, self-bias, start-up circuit and trim DAC from the extraction of their
-drawn layouts (capacitance only; the sense pair and DAC with parallel
-fingers merged, doc/layout.rst) and every other block from its schematic.
+(10 at each corner in pad mode, 3 in mux mode). The run simulates all
+eight analog blocks from the extraction of their drawn layouts
+(capacitance only; all but the self-bias and the start-up circuit with
+parallel fingers merged, doc/layout.rst) and the kit's standard cells of
+the top level from their schematics.
 The Source column says which. The tool's own table labels every status "on
 the schematic" (the top level is a schematic); the extracted blocks are read
 in the netlists it simulates (`cells.spice` of each run, whose drawn cells

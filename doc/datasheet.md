@@ -148,9 +148,8 @@ The cycle-by-cycle sequence is in doc/cal_ctrl.md.
 ## Results
 
 Each figure names its run and its source. "Extracted" means that the run
-simulated the sense pair, self-bias, start-up circuit and trim DAC from
-their drawn layouts (capacitance only) and every other block from its
-schematic; "schematic" means every block from its schematic; "model" is the
+simulated all eight analog blocks from their drawn layouts (capacitance
+only) and the kit's standard cells of the top level from their schematics; "schematic" means every block from its schematic; "model" is the
 Verilog-A model. Unless another run is named, the figures come from the
 whole `signoff run` of each configuration in one `.ci/run` on a fresh
 clone on this machine (commit 622a6d9), in which every configuration ended
