@@ -408,8 +408,9 @@ mobility draws with M times W times L, which is the same for both, and
 draws the length deviation on the same L. The width deviation, though, is
 drawn on one finger's width, a tenth of the schematic's W for the
 followers and an eighth for the comparator's units, so its relative share
-is that many times larger, which is pessimistic; signoff/pending lists it
-(merged_mismatch_width). The self-bias and start-up circuit, with 22 and 4
+is that many times larger. The kit's width deviation is 4 nm, 0.08% of a
+5 um finger, so this pessimism is small beside the threshold draw (for one
+of the comparator's units, about 0.08 mV against 0.5 mV). The self-bias and start-up circuit, with 22 and 4
 devices, keep signoff's own extraction.
 
 The comparator is merged too (145 devices unmerged, 42 merged), but its
