@@ -497,3 +497,230 @@ takes its core and writes it until ngspice exits, so the creation time
 time for a single-threaded run on a core of its own. ``run.log.cmd`` and
 ``run.sp`` are written when the run is queued, before it waits for a core,
 and give no start time.
+
+Eight blocks drawn
+------------------
+
+With the output buffer, the input switches, the crossbar and the comparator
+drawn, the chain simulates all eight blocks from their extractions, and
+four configurations of kind analog join CI. Three choices keep CI inside
+its budget:
+
+- Every drawn block but the self-bias and the start-up circuit runs from
+  its merged extraction (doc/layout.rst). With the output buffer and the
+  switches from signoff's own extraction (41, 74 and 16 devices), one
+  offset run without mismatch at tt took 134 CPU s in place of 68 s; with
+  their merged netlists it took 68 s, and 74 s with the comparator's
+  merged netlist added (``signoff sim ... offset --corner tt --samples 0
+  -j 1`` under ``time``, one after another on this machine).
+- The comparator's offset over mismatch is judged once, on the drawn block
+  alone (signoff/comparator.toml, 20 bisection runs of 3.5 to 5.8 s), in
+  place of ten 38 s runs of the chain's comparator bench at tt.
+- The planted faults on drawn blocks rebuild the layouts (``make netlists
+  layout``) and rerun one short bench, as before.
+
+The CI runs of this work (``.ci/run`` on a fresh clone with ../shared
+beside it, an empty HOME and ``CI=true``, under ``/usr/bin/time``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU (user and system)
+     - On the clock, 8 cores
+   * - commit d7ac579, with a helper's comparator runs on the same machine
+     - 5892.9 + 58.4 s = 99.2 min
+     - 1221.5 s = 20.4 min
+   * - commit e5e86ea, nothing else running
+     - 4931.3 + 44.4 s = 82.9 min
+     - 877.7 s = 14.6 min
+   * - commit cbb7c28, nothing else running but a few scratch ac runs
+     - 5726.7 + 53.9 s = 96.3 min
+     - 1023.0 s = 17.1 min
+
+The second and third ran nearly the same work (the comparator's drawing
+differs), so the machine's speed again accounts for about 15%. Both are
+inside 100 CPU-min and 20 min, with little room at the slower end for the
+macro. The benches of the run of commit cbb7c28, by run spans:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - s each
+     - Total (s)
+   * - proberail
+     - offset
+     - 39
+     - 69.5 to 92.2
+     - 3136.8
+   * - proberail
+     - startup
+     - 6
+     - 76.5 to 91.8
+     - 513.4
+   * - proberail
+     - recal
+     - 2
+     - 105.4 to 191.4
+     - 296.7
+   * - proberail
+     - model
+     - 3
+     - 67.6 to 78.2
+     - 213.6
+   * - proberail
+     - psrr
+     - 60
+     - 1.9 to 25.0
+     - 212.3
+   * - proberail
+     - gate_shift
+     - 3
+     - 59.2 to 68.3
+     - 189.9
+   * - proberail
+     - p1db
+     - 3
+     - 53.0 to 55.2
+     - 163.2
+   * - proberail
+     - flow
+     - 1
+     - 159.9
+     - 159.9
+   * - proberail
+     - comparator
+     - 3
+     - 35.2 to 37.5
+     - 108.1
+   * - comparator
+     - comparator_offset
+     - 20
+     - 3.5 to 5.8
+     - 91.5
+   * - proberail
+     - trim
+     - 3
+     - 7.2 to 48.0
+     - 63.8
+   * - proberail
+     - cmrr
+     - 30
+     - 0.8 to 4.0
+     - 44.1
+   * - substrate
+     - substrate
+     - 6
+     - 3.3 to 8.5
+     - 33.0
+   * - proberail
+     - ac
+     - 6
+     - 1.4 to 10.7
+     - 19.2
+   * - proberail
+     - dc
+     - 6
+     - 1.3 to 8.8
+     - 16.8
+   * - trim_dac
+     - trim_dac
+     - 10
+     - 0.5 to 1.3
+     - 9.0
+   * - startup
+     - startup_block
+     - 3
+     - 1.7
+     - 5.2
+   * - proberail
+     - noise
+     - 3
+     - 0.9 to 1.1
+     - 2.9
+   * - noise_schematic
+     - noise
+     - 3
+     - 0.9 to 1.0
+     - 2.7
+   * - self_bias
+     - self_bias
+     - 3
+     - 0.9
+     - 2.7
+   * - sense_pair
+     - sense_pair
+     - 3
+     - 0.8 to 0.9
+     - 2.5
+   * - swap_switches
+     - swap_switches
+     - 3
+     - 0.8
+     - 2.4
+   * - out_buffer
+     - out_buffer
+     - 3
+     - 0.7
+     - 2.2
+   * - input_switches
+     - input_switches
+     - 3
+     - 0.5
+     - 1.5
+   * - proberail
+     - logic
+     - 1
+     - 0.6
+     - 0.6
+   * - all
+     - benches
+     - 
+     - 
+     - 5294.0
+
+Its planted faults (the span of each fault's own runs, without the
+rebuild of the copy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Configuration
+     - Total (s)
+   * - term_inverted
+     - proberail
+     - 222.2
+   * - comparator_polarity
+     - proberail
+     - 108.2
+   * - tap_shunt_open
+     - proberail
+     - 89.6
+   * - ref_gates_rails
+     - proberail
+     - 74.1
+   * - substrate_well
+     - substrate
+     - 13.2
+   * - buffer_width
+     - proberail
+     - 10.7
+   * - cal_ctrl_rounding
+     - proberail
+     - 2.6
+   * - crossbar_straight_to_inp
+     - swap_switches
+     - 2.1
+   * - buffer_wide
+     - out_buffer
+     - 1.6
+   * - trim_dac_gate
+     - trim_dac
+     - 1.4
+   * - all
+     - 
+     - 525.7

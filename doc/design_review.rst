@@ -556,3 +556,175 @@ configuration in the CI run named in doc/ci_budget.rst.
        37 fF, more than the 25 fF that out_buffer's gate wiring and the
        macro's route need, and the margin over 2.15 GHz about 5 fF
        (doc/mismatch.rst, with the table of the sizes tried).
+
+The four remaining blocks drawn
+-------------------------------
+
+The output buffer, the input switches, the swap crossbar and the
+comparator are drawn by one Magic script each, signed off alone, and the
+chain now simulates all eight blocks from their extractions. This table
+holds the findings of the third review that the drawing answers, and what
+the drawing itself turned up. The sign-off run is the whole ``signoff
+run`` of each configuration in the CI run of commit cbb7c28 (doc/ci_budget.rst);
+"extracted" there means all eight blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Repair, or the reason for none
+     - Run and result
+   * - 38
+     - LVS refuses the top level's ideal elements and unknown models, so the
+       macro's reference netlist must hold devices only, and deleting the
+       estimates would hide the output path's drop.
+     - ``spice/proberail.spice`` holds the analog block
+       (``proberail_analog``) with devices and kit cells only, S1, S2 and
+       each follower's output brought out as pins, and a level above it
+       (``proberail``, the benches' pins) with the n-well estimates on S1
+       and S2 and the 2 ohm output path from each follower to its pad. The
+       crossbar reads the pads (SENSE_T, SENSE_R) as before.
+     - Before any block was drawn, at tt on the same netlists: the ac, dc,
+       start-up and supply-rejection rows and the substrate and schematic
+       noise rows read the figures of the CI run of 2bee68e to the printed
+       digits (the dc levels differ in the tenth digit, gate_shift in the
+       fourth digit of a 2 uV figure).
+   * - 39
+     - Drawing a block takes its wire estimates out of the schematic, so the
+       substrate and schematic noise runs would lose their paths.
+     - One include, ``spice/wire_estimates.spice``: the wires between
+       blocks (``block_wires``, every run) and the wiring inside the leaf
+       cells (``leaf_wires``), each sized from its net's extraction. The
+       substrate and schematic noise configurations attach the leaf wiring
+       through ``spice/schematic_side.spice``; the substrate bench stops
+       if either set is not carried to the substrate node.
+     - ``signoff run`` of the substrate and schematic noise configurations
+       on commit b5b540b: substrate 0.296% in pad mode (ff_hot) and 0.271%
+       in mux mode (ss_cold), schematic noise 216.0 uV (ff_hot); they were
+       0.292%, 0.263% and 215.9 uV before the drawing. Each leaf estimate
+       is split as its extraction lies, the part to VSS (over the
+       substrate) to VSS and the rest to VDD: with all of it to VSS the
+       substrate row read 0.410% at ss_cold, because out_buffer's output
+       wiring lies mostly over its own VDD strips (50.2 of 64.9 fF).
+   * - 40
+     - The drawn blocks may add at most 15 fF to each of S1 and S2.
+     - Only out_buffer's gate reaches S1 and S2: 10.1 fF of extracted
+       wiring on IN (3.0 fF of it to OUT, which follows IN), a 0.16 um
+       Metal1 gate bar. The switches load G1 and G2 and the crossbar and
+       comparator load the outputs.
+     - Sign-off run: 2.070 GHz at ss_cold in pad mode and 2.118 GHz in mux
+       mode (2.178 and 2.192 GHz with four blocks drawn). Scratch ac runs
+       at ss_cold with one block at a time on its schematic: out_buffer
+       drawn costs 5.3% (2.186 to 2.070 GHz), of which 1.8% is its gate
+       wiring, about 2% its output wiring and source junctions, and 1.7%
+       the follower as 16 one-finger devices, as Magic extracts it, in
+       place of one 16-finger device; the switches and the comparator move
+       it by under 0.2%. About 3.5% (some 15 fF on S1) is left over 2 GHz
+       for the macro's route.
+   * - 42
+     - The merge folds the comparator's four input units a side into one
+       device, which raises the pair's offset share from 0.5 to 0.8 mV.
+     - ``scripts/merged_netlist.tcl`` splits a merged group back into as
+       many devices as the schematic holds on the same nets, model and
+       length. The units are drawn in common centroid over two rows, with
+       dummies, the two halves mirrored.
+     - ``tests/cases/merged_netlist_units.tcl`` reads four devices of
+       eight fingers a side; the sense pair and DAC merge as before.
+   * - 23
+     - Control nets named _B for buffered, inverted, gated and pre-buffer
+       alike; schematics drawn as grids of labels.
+     - One rule in leaf pins, the top level, benches and layout labels: _N
+       for active low or complement, _BUF for a buffered copy, STRAIGHT_EN
+       and CROSSED_EN for the crossbar, EVAL_N for the comparator's
+       evaluation input (README, pins). The comparator, self-bias,
+       start-up, sense pair, both switch blocks, the output buffer and the
+       DAC are drawn with wires, each with a symbol. The one top, its
+       symbol and the LEF come with the macro.
+     - ``make netlists``: every leaf netlists to the same devices, sizes
+       and connections as before, apart from the renames and the removed
+       wire estimates (sorted device lines compared); the four drawn
+       blocks' own configurations pass LVS against them.
+   * - 32
+     - Output metal sized for 5 mA while a follower carries 7.3 mA with the
+       probe left on.
+     - out_buffer's strips, contacts, vias and output metal are drawn for
+       14.6 mA from the kit's current densities. The output path inside
+       the block is 0.39 ohm at the kit's high-end values (0.48 ohm at
+       100 C), inside the 0.5 ohm share of the 2 ohm estimate. The rppd
+       heads allow one row of 35 contacts (Rppd.c), 10.5 mA, 1.44 times
+       7.3 mA.
+     - Hand calculation from the drawn widths and cut counts
+       (doc/layout.rst); the heads' margin is listed in pending
+       (termination_head_current).
+   * - new
+     - The merged extraction lost out_buffer's rppd resistor: Magic's own
+       flatten drops it, and the switch's drain then floated.
+     - KLayout writes the flat layout, with the generator cells' labels
+       dropped, and the merge stops when a device kind of the schematic is
+       missing.
+     - The sense pair, DAC and both switch blocks merge to the same
+       devices and capacitances as before; ``merged_netlist_resistor`` and
+       ``merged_netlist_kind`` test the repair.
+   * - new
+     - Planted slips in the schematics of drawn blocks no longer reach the
+       chain, which simulates the extractions.
+     - comparator_polarity, buffer_width and tap_shunt_open (was
+       tap_shunt_gate; the shunt left off MID) plant the same slip in the
+       layout and the schematic, so LVS matches and the extraction carries
+       it; ref_gates_rails ties the copy's gates to the rails in the top
+       level; buffer_wide stays a schematic edit and is aimed at the
+       buffer's LVS.
+     - Sign-off run: every fault caught: six in proberail (buffer_width,
+       cal_ctrl_rounding, comparator_polarity, ref_gates_rails,
+       tap_shunt_open, term_inverted), substrate_well, trim_dac_gate,
+       buffer_wide and the new layout slip crossbar_straight_to_inp
+       (a straight switch wired to the wrong comparator input, caught by
+       LVS of swap_switches).
+   * - new
+     - The drawn comparator's offset sigma exceeds its 1 mV budget: the
+       drawing puts 47 fF on each of XP and XN and 24 fF on each output,
+       with 8.5 and 10 fF between the pairs.
+     - Systematic offset taken from 0.79 to -0.32 mV by crossing the
+       output lines and swapping the lower pair row; the sigma is listed in
+       pending (doc/failures/comparator_drawn_offset.rst).
+     - Sign-off run: 1.045 mV over 20 samples at tt (schematic 0.717 mV
+       on the same seeds); three attempts on the wiring reached 1.033 mV
+       but put the systematic offset at ff_hot at -0.6 mV, where the
+       chain's comparator bench read two of its +-0.5 mV steps wrong, so
+       the first drawing stands. The chain's calibrated offset reads
+       -0.69 mV at worst (tt, sample 6).
+
+Before and after, worst of the three corners (before: CI run of commit
+2bee68e with four blocks drawn; after: CI run of commit cbb7c28 with
+eight, and the substrate run of commit b5b540b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - bandwidth, pad and mux mode
+     - 2.178 and 2.192 GHz (ss_cold)
+     - 2.070 and 2.118 GHz (ss_cold)
+   * - offset after calibration, 10 samples, and mux mode, 3 samples
+     - -1.37 mV (ff_hot) and -0.74 mV (ff_hot)
+     - -0.69 mV (tt) and +0.59 mV (tt)
+   * - offset before trim
+     - -11.6 mV (ff_hot)
+     - -17.4 mV (ff_hot), a new draw as the devices' order changed
+   * - supply rejection, pad and mux mode
+     - 25.98 and 26.00 dB (ss_cold)
+     - 25.79 and 25.89 dB (ss_cold)
+   * - G1 - G2 in percent of a VDD ripple
+     - 0.195% (ff_hot)
+     - 0.16% (ff_hot)
+   * - substrate to input, pad and mux mode
+     - 0.292% (ff_hot) and 0.263% (ff_hot)
+     - 0.296% (ff_hot) and 0.271% (ss_cold)
+   * - model bandwidth against the transistors
+     - 0.76% (ff_hot)
+     - 1.71% (ff_hot), with the crossbar at rest added to the model's
+       buffer block; 2.13% without it

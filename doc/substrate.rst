@@ -388,3 +388,38 @@ the last digit.
 
 The n-well slip of the planted fault ``substrate_well`` still reads 1.23%
 (ss_cold, pad mode).
+
+The blocks drawn
+----------------
+
+Once a block is drawn, the chain runs its extraction, and its schematic no
+longer holds wire estimates. The substrate bench keeps their paths through
+``spice/wire_estimates.spice``: the wires between blocks (``block_wires``)
+and the wiring inside the leaves (``leaf_wires``), which the bench attaches
+through ``spice/schematic_side.spice`` and which it must find carried to
+the substrate node, or it stops. Each leaf estimate is its net's wiring in
+the extraction of the drawn block, the part to VSS on VSS and so on the
+substrate, the rest on VDD. With all eight blocks drawn, ``signoff run
+signoff/substrate.toml`` on commit b5b540b reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad mode (%)
+     - Mux mode (%)
+   * - tt
+     - 0.292
+     - 0.266
+   * - ss_cold
+     - 0.285
+     - 0.271
+   * - ff_hot
+     - 0.296
+     - 0.268
+
+Both modes still peak at code 63 and 1 GHz. Before the estimates were
+split, with the whole of each leaf's wiring on VSS, ss_cold read 0.410% in
+pad mode, because most of out_buffer's output wiring (50.2 of 64.9 fF) lies
+over its own VDD strips and not over the substrate. The crossings were not
+run again.

@@ -34,9 +34,10 @@ applies the rounded mean of the two codes.
 ## Results
 
 Figures from the whole `signoff run` of each configuration in one `.ci/run`
-on a fresh clone of this machine (commit 622a6d9; every configuration
-SIGNOFF PASS but proberail, SIGNOFF OPEN on the two supply-rejection rows
-that signoff/pending lists), worst value over the three corners tt,
+on a fresh clone of this machine (commit cbb7c28; every configuration
+SIGNOFF PASS but proberail, SIGNOFF OPEN on the two supply-rejection rows,
+and comparator, SIGNOFF OPEN on its offset sigma, which signoff/pending
+lists), worst value over the three corners tt,
 ss_cold and ff_hot, and over the mismatch samples of each row that has them
 (10 at each corner in pad mode, 3 in mux mode). The run simulates all
 eight analog blocks from the extraction of their drawn layouts
@@ -52,11 +53,11 @@ are headed "extracted by the project" and "extracted by Magic").
 |---|---|---|---|---|
 | step gain of the whole chain after calibration | -10 dB min | -6.17 dB | ss_cold | extracted |
 | midband gain | -10 dB min | -6.42 dB | ss_cold | extracted |
-| -3 dB bandwidth, worst of codes 0, 32 and 63, TAP alone | 2 GHz min | 2.18 GHz | ss_cold | extracted |
-| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 218.1 uV | ff_hot | extracted |
-| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 215.9 uV | ff_hot | schematic, signoff/noise_schematic.toml |
-| offset after calibration, noise acting | +-1.5 mV | -1.37 mV | ff_hot | extracted |
-| offset before trim (reported) | | -11.6 mV | ff_hot | extracted |
+| -3 dB bandwidth, worst of codes 0, 32 and 63, TAP alone | 2 GHz min | 2.07 GHz | ss_cold | extracted |
+| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 218.0 uV | ff_hot | extracted |
+| input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 216.0 uV | ff_hot | schematic, signoff/noise_schematic.toml (commit b5b540b) |
+| offset after calibration, noise acting | +-1.5 mV | -0.69 mV | tt | extracted |
+| offset before trim (reported) | | -17.4 mV | ff_hot | extracted |
 | output DC level | 90 to 250 mV | 102.8 to 214.0 mV | ss_cold, ff_hot | extracted |
 | input 1 dB compression, 100 MHz | 120 mV min | 353 mV | ss_cold | extracted |
 | output minimum at 120 mV peak | 40 mV min | 57.7 mV | ss_cold | extracted |
@@ -64,44 +65,45 @@ are headed "extracted by the project" and "extracted by Magic").
 | calibration time after VDD at 90% | 2 us max | 1.23 us | all | extracted |
 | self-bias settled after VDD at 90% | 2 us max | 0 us | all | extracted |
 | supply current at tt | 12 mA max | 8.69 mA | tt | extracted |
-| common-mode rejection, 100 MHz (stretch) | 30 dB | 42.9 dB | ff_hot | extracted |
-| -3 dB bandwidth (stretch) | 3 GHz | 2.18 GHz, missed | ss_cold | extracted |
-| comparator offset alone, at tt | +-3 mV | -0.8 mV | tt | schematic |
-| comparator noise, at its inputs (.noise estimate) | 300 uV max | 117.6 uV | ff_hot | schematic |
-| Verilog-A model midband gain against the transistors, both modes | 0.5 dB max | 0.0020 dB | ss_cold | model and extracted |
-| Verilog-A model bandwidth against the transistors, both modes | 2% max | 0.76% | ff_hot | model and extracted |
+| common-mode rejection, 100 MHz (stretch) | 30 dB | 46.1 dB | ff_hot | extracted |
+| -3 dB bandwidth (stretch) | 3 GHz | 2.07 GHz, missed | ss_cold | extracted |
+| comparator offset alone, sigma of 20 samples at tt | 1 mV max | 1.045 mV, not met | tt | extracted |
+| comparator noise, at its inputs (.noise estimate) | 300 uV max | 117.6 uV | ff_hot | extracted |
+| Verilog-A model midband gain against the transistors, both modes | 0.5 dB max | 0.0031 dB | ss_cold | model and extracted |
+| Verilog-A model bandwidth against the transistors, both modes | 2% max | 1.71% | ff_hot | model and extracted |
 | RANGE after calibration, start-up and offset runs | 0 | 0 | all | extracted |
-| code A - B over the offset samples | -17..15, -20..18, -17..15 | -4..2, -2..4, -7..4 | tt, ss_cold, ff_hot | extracted |
-| mux mode: output DC level | 90 to 250 mV | 108.8 to 216.0 mV | ss_cold, ff_hot | extracted |
+| code A - B over the offset samples | -17..15, -20..18, -17..15 | -4..4, -5..5, -5..3 | tt, ss_cold, ff_hot | extracted |
+| mux mode: output DC level | 90 to 250 mV | 108.7 to 216.0 mV | ss_cold, ff_hot | extracted |
 | mux mode: midband gain | -10 dB min | -6.01 dB | ss_cold | extracted |
-| mux mode: -3 dB bandwidth, TAP alone | 2 GHz min | 2.19 GHz | ss_cold | extracted |
+| mux mode: -3 dB bandwidth, TAP alone | 2 GHz min | 2.12 GHz | ss_cold | extracted |
 | mux mode: step gain after start-up | -10 dB min | -5.77 dB | ss_cold | extracted |
 | mux mode: supply current at tt | 12 mA max | 8.85 mA | tt | extracted |
-| mux mode: offset after calibration, 3 samples | +-1.5 mV | -0.74 mV | ff_hot | extracted |
-| offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | +0.53 mV, +0.53 mV | ff_hot | extracted |
-| G1 - G2 during calibration with TAP at -0.3 V, a 250 mV 1 GHz tone, and both | +-0.15 mV | -0.036 mV | ff_hot | extracted |
-| supply rejection, 100 MHz and 1 GHz, codes 0, 32 and 63, 10 samples | 40 dB min | 25.98 dB, not met | ss_cold | extracted |
-| supply rejection, mux mode | 40 dB min | 26.00 dB, not met | ss_cold | extracted |
-| G1 - G2 in percent of a VDD ripple | 0.5% max | 0.19% | ff_hot | extracted |
-| substrate to input, per volt of local substrate | 0.5% max | 0.292% | ff_hot | schematic, signoff/substrate.toml |
-| substrate to input, mux mode | 0.5% max | 0.263% | ff_hot | schematic, signoff/substrate.toml |
+| mux mode: offset after calibration, 3 samples | +-1.5 mV | +0.59 mV | tt | extracted |
+| offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | -0.53 mV, +0.53 mV | ff_hot | extracted |
+| G1 - G2 during calibration with TAP at -0.3 V, a 250 mV 1 GHz tone, and both | +-0.15 mV | -0.035 mV | ff_hot | extracted |
+| supply rejection, 100 MHz and 1 GHz, codes 0, 32 and 63, 10 samples | 40 dB min | 25.79 dB, not met | ss_cold | extracted |
+| supply rejection, mux mode | 40 dB min | 25.89 dB, not met | ss_cold | extracted |
+| G1 - G2 in percent of a VDD ripple | 0.5% max | 0.16% | ff_hot | extracted |
+| substrate to input, per volt of local substrate | 0.5% max | 0.296% | ff_hot | schematic, signoff/substrate.toml (commit b5b540b) |
+| substrate to input, mux mode | 0.5% max | 0.271% | ss_cold | schematic, signoff/substrate.toml (commit b5b540b) |
 | failed checks of the logic bench | 0 max | 0 | | Icarus, RTL |
 | outputs unknown after reset | 0 max | 0 | | Icarus, RTL |
 | violations of the routed cal_ctrl | 0 max | 0 | | OpenROAD flow |
 | setup / hold slack, slow corner, 5% derate | 0 min | 0.187 / 0.364 ns | slow | OpenROAD flow |
 | setup / hold slack, fast corner, 5% derate | 0 min | 0.556 / 0.123 ns | fast | OpenROAD flow |
 
-No search ends at 0 or 63 in any run. The raw offset reaches -11.6 mV at
-ff_hot. The self-bias is within 10% of its final current before VDD
+No search ends at 0 or 63 in any run. The raw offset reaches -17.4 mV at
+ff_hot; with all eight blocks extracted the mismatch draws fall on the
+devices in another order than before, so the samples are a new draw. The self-bias is within 10% of its final current before VDD
 reaches 90%, so the bias row reads 0 us. The trim span referred to the
 input is +-26.4 mV at tt, +-20.3 mV at ss_cold and +-33.8 mV at ff_hot,
 against the "about +-40 mV" of the specification, because the step
 follows the constant-gm bias; it covers the raw offset and the
-comparator's by 5.04, 4.22 and 5.30 sigma (`make mismatch`,
-doc/mismatch.rst). The supply rejection misses its 40 dB at the end codes
+comparator's by 5.04, 4.22 and 5.30 sigma (`make mismatch` with four
+blocks drawn, doc/mismatch.rst; not run again on eight). The supply rejection misses its 40 dB at the end codes
 (doc/failures/supply_rejection.rst). The bounds on A - B come from a
 fitting run on other seeds (doc/mismatch.rst). The worst calibrated offset,
--1.37 mV at ff_hot (sample 10), is 0.13 mV inside the limit.
+-0.69 mV at tt (sample 6), is 0.81 mV inside the limit.
 
 The skewed and crossed corners, run outside CI, are in doc/crossings.rst;
 the drift of the trimmed offset with temperature, also outside CI, is in the
@@ -131,28 +133,27 @@ and the chain's calibrated offset holds with it.
 
 ### CPU time
 
-The CI run of commit 622a6d9 (`.ci/run` on a fresh clone, empty HOME, eight
-cores) took 77.8 CPU-min (user and system) and 13.0 minutes on the clock.
-Later runs of nearly the same work took up to 103.6 CPU-min and 17.7
-minutes (commit e306b97), as the machine's speed under load fell by about
-a third over the day; the 100 CPU-min budget is then exceeded, and
-signoff/pending lists it (ci_room).
+The CI run of commit cbb7c28 (`.ci/run` on a fresh clone, empty HOME, eight
+cores) took 96.3 CPU-min (user and system) and 17.1 minutes on the clock,
+with all eight blocks extracted; a run of nearly the same work just
+before took 82.9 CPU-min and 14.6 minutes, as the machine's speed varies.
 Each run is one ngspice thread; the seconds below are each run's span in
 that CI run, from its log's creation to its last write, with the logic in
-Verilator through d_cosim and the drawn blocks extracted:
+Verilator through d_cosim:
 
 | Bench | Simulated time | Runs in CI | CPU s each | Budget each |
 |---|---|---|---|---|
-| offset, one sample with the supply settled and noise acting | 1.5 us | 39 | 53 to 63 | 3 min |
-| startup, whole chain from a 1 us supply ramp | 2.35 us | 6 | 91 to 97 | 5 min |
-| recal, re-calibration with a disturbed tap | 2.04 us | 2 | 87 to 144 | 5 min |
-| comparator, the comparator alone | 0.76 us | 13 | 29 to 33 | |
-| model, block runs, fit and model runs at one corner | | 3 | 57 to 61 | |
-| flow, cal_ctrl through OpenROAD on two threads | | 1 | 131 on the clock | |
+| offset, one sample with the supply settled and noise acting | 1.5 us | 39 | 70 to 92 | 3 min |
+| startup, whole chain from a 1 us supply ramp | 2.35 us | 6 | 77 to 92 | 5 min |
+| recal, re-calibration with a disturbed tap | 2.04 us | 2 | 105 to 191 | 5 min |
+| comparator, the comparator alone | 0.76 us | 3 | 35 to 38 | |
+| comparator_offset, the drawn comparator alone, by bisection | | 20 | 3.5 to 5.8 | |
+| model, block runs, fit and model runs at one corner | | 3 | 68 to 78 | |
+| flow, cal_ctrl through OpenROAD on two threads | | 1 | 160 on the clock | |
 
 The offset bench takes about half of the whole. The table of every bench
-and planted fault, how the tolerances and time steps were chosen, and what
-is left for the blocks still to be drawn are in doc/ci_budget.rst.
+and planted fault, and how the tolerances, time steps and merged
+extractions were chosen, are in doc/ci_budget.rst.
 
 ## Pins
 

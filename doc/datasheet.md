@@ -152,9 +152,10 @@ simulated all eight analog blocks from their drawn layouts (capacitance
 only) and the kit's standard cells of the top level from their schematics; "schematic" means every block from its schematic; "model" is the
 Verilog-A model. Unless another run is named, the figures come from the
 whole `signoff run` of each configuration in one `.ci/run` on a fresh
-clone on this machine (commit 622a6d9), in which every configuration ended
-SIGNOFF PASS but proberail, SIGNOFF OPEN on the two supply-rejection rows
-that signoff/pending lists,
+clone on this machine (commit cbb7c28), in which every configuration ended
+SIGNOFF PASS but proberail, SIGNOFF OPEN on the two supply-rejection rows,
+and comparator, SIGNOFF OPEN on its offset sigma, which signoff/pending
+lists,
 and give the worst value at each of the corners tt (1.2 V, 25 C), ss_cold
 (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 100 C). Figures are in pad mode
 unless the row says mux mode.
@@ -163,15 +164,15 @@ unless the row says mux mode.
 |---|---|---|---|---|---|
 | Midband differential gain, worst code | -10 dB min | -5.97 dB | -6.42 dB | -5.75 dB | extracted |
 | Midband differential gain, mux mode | -10 dB min | -5.69 dB | -6.01 dB | -5.51 dB | extracted |
-| -3 dB bandwidth, worst of codes 0, 32, 63, TAP alone | 2 GHz min | 2.55 GHz | 2.18 GHz | 2.94 GHz | extracted |
-| -3 dB bandwidth, mux mode | 2 GHz min | 2.57 GHz | 2.19 GHz | 2.95 GHz | extracted |
-| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 208.4 uV | 211.0 uV | 218.1 uV | extracted |
-| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 205.9 uV | 208.1 uV | 215.9 uV | schematic, signoff/noise_schematic.toml |
-| Offset after calibration, range of 10 samples, noise acting | +-1.5 mV | -0.54 to +0.08 mV | -0.34 to +0.46 mV | -1.37 to +0.61 mV | extracted |
-| Offset after calibration, mux mode, 3 samples | +-1.5 mV | -0.15 to +0.43 mV | -0.33 to +0.08 mV | -0.74 to +0.72 mV | extracted |
-| Offset before trim, range of 10 samples | | -7.4 to +4.6 mV | -4.3 to +3.8 mV | -11.6 to +6.9 mV | extracted |
+| -3 dB bandwidth, worst of codes 0, 32, 63, TAP alone | 2 GHz min | 2.43 GHz | 2.07 GHz | 2.80 GHz | extracted |
+| -3 dB bandwidth, mux mode | 2 GHz min | 2.49 GHz | 2.12 GHz | 2.87 GHz | extracted |
+| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 208.4 uV | 211.1 uV | 218.0 uV | extracted |
+| Input noise, 1 MHz to 2 GHz (.noise estimate) | 300 uV max | 206.0 uV | 208.3 uV | 216.0 uV | schematic, signoff/noise_schematic.toml (commit b5b540b) |
+| Offset after calibration, range of 10 samples, noise acting | +-1.5 mV | -0.69 to +0.66 mV | -0.33 to +0.28 mV | -0.58 to +0.56 mV | extracted |
+| Offset after calibration, mux mode, 3 samples | +-1.5 mV | -0.05 to +0.59 mV | -0.18 to +0.13 mV | -0.10 to -0.05 mV | extracted |
+| Offset before trim, range of 10 samples | | -12.0 to +3.2 mV | -7.3 to +4.5 mV | -17.4 to +4.2 mV | extracted |
 | Output DC level, each pad, codes 0, 32 and 63 | 90 to 250 mV | 145.5 to 158.9 mV | 102.8 to 112.6 mV | 196.4 to 214.0 mV | extracted |
-| Output DC level, mux mode | 90 to 250 mV | 149.2 to 163.0 mV | 108.8 to 119.0 mV | 198.0 to 216.0 mV | extracted |
+| Output DC level, mux mode | 90 to 250 mV | 149.2 to 163.0 mV | 108.7 to 119.0 mV | 198.0 to 216.0 mV | extracted |
 | Input 1 dB compression, 100 MHz | 120 mV min | 475 mV | 353 mV | 554 mV | extracted |
 | Lowest output at 120 mV peak, 100 MHz | 40 mV min | 98.1 mV | 57.7 mV | 149.0 mV | extracted |
 | Trim step referred to the input | 1.3 mV max | 0.84 mV | 0.65 mV | 1.07 mV | extracted |
@@ -179,21 +180,21 @@ unless the row says mux mode.
 | Calibration done after VDD at 90% of a 1 us ramp | 2 us max | 1.23 us | 1.23 us | 1.23 us | extracted, logic in Verilator |
 | Self-bias settled within 10% after VDD at 90% | 2 us max | 0 us | 0 us | 0 us | extracted |
 | Gain of a 40 mV TAP step after calibration | -10 dB min | -5.77 dB | -6.17 dB | -5.60 dB | extracted, logic in Verilator |
-| Gain of a 40 mV TAP step after calibration, mux mode | -10 dB min | -5.49 dB | -5.77 dB | -5.35 dB | extracted, logic in Verilator |
+| Gain of a 40 mV TAP step after calibration, mux mode | -10 dB min | -5.50 dB | -5.77 dB | -5.35 dB | extracted, logic in Verilator |
 | RANGE after the power-up calibration, both modes | 0 | 0 | 0 | 0 | extracted, logic in Verilator |
 | Supply current after calibration | 12 mA max | 8.69 mA | | | extracted |
 | Supply current after calibration, mux mode | 12 mA max | 8.85 mA | | | extracted |
-| Offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | | | +0.53 mV, +0.53 mV | extracted, logic in Verilator |
-| Mean G1 - G2 with cal high, TAP at -0.3 V, a 250 mV 1 GHz tone, or both | +-0.15 mV | -0.002 mV | -0.001 mV | -0.036 mV | extracted |
-| Supply rejection, 100 MHz and 1 GHz, codes 0, 32, 63, 10 samples | 40 dB min | 26.8 dB | 26.0 dB | 27.2 dB | extracted, not met |
-| Supply rejection, mux mode | 40 dB min | 26.8 dB | 26.0 dB | 27.1 dB | extracted, not met |
-| G1 - G2 in percent of a VDD ripple, 10 samples | 0.5% max | 0.15% | 0.14% | 0.19% | extracted |
-| Comparator noise at its inputs (.noise estimate) | | 87.8 uV | 69.1 uV | 117.6 uV | schematic |
-| Substrate to input, per volt of local substrate, worst code and frequency | 0.5% max | 0.285% | 0.273% | 0.292% | schematic, signoff/substrate.toml |
-| Substrate to input, mux mode | 0.5% max | 0.258% | 0.257% | 0.263% | schematic, signoff/substrate.toml |
-| Common-mode rejection at 100 MHz, worst of 10 samples (stretch) | 30 dB | 48.0 dB | 48.7 dB | 42.9 dB | extracted |
-| Model midband gain against the transistors, both modes | 0.5 dB max | 0.0018 dB | 0.0020 dB | 0.0018 dB | model and extracted |
-| Model bandwidth against the transistors, both modes | | 0.56% | 0.51% | 0.76% | model and extracted |
+| Offset after a re-calibration with TAP at -0.3 V, and with a 250 mV 1 GHz tone | +-1.5 mV | | | -0.53 mV, +0.53 mV | extracted, logic in Verilator |
+| Mean G1 - G2 with cal high, TAP at -0.3 V, a 250 mV 1 GHz tone, or both | +-0.15 mV | -0.003 mV | -0.002 mV | -0.035 mV | extracted |
+| Supply rejection, 100 MHz and 1 GHz, codes 0, 32, 63, 10 samples | 40 dB min | 26.9 dB | 25.8 dB | 27.6 dB | extracted, not met |
+| Supply rejection, mux mode | 40 dB min | 26.9 dB | 25.9 dB | 27.6 dB | extracted, not met |
+| G1 - G2 in percent of a VDD ripple, 10 samples | 0.5% max | 0.14% | 0.14% | 0.16% | extracted |
+| Comparator noise at its inputs (.noise estimate) | | 90.5 uV | 71.0 uV | 117.6 uV | extracted |
+| Substrate to input, per volt of local substrate, worst code and frequency | 0.5% max | 0.292% | 0.285% | 0.296% | schematic, signoff/substrate.toml (commit b5b540b) |
+| Substrate to input, mux mode | 0.5% max | 0.266% | 0.271% | 0.268% | schematic, signoff/substrate.toml (commit b5b540b) |
+| Common-mode rejection at 100 MHz, worst of 10 samples (stretch) | 30 dB | 46.1 dB | 46.6 dB | 46.1 dB | extracted |
+| Model midband gain against the transistors, both modes | 0.5 dB max | 0.0018 dB | 0.0031 dB | 0.0018 dB | model and extracted |
+| Model bandwidth against the transistors, both modes | 2% max | 1.62% | 1.42% | 1.71% | model and extracted |
 | Logic bench failures | 0 | 0 | | | Icarus, cal_ctrl RTL |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, cal_ctrl RTL |
 | Routed cal_ctrl: violations | 0 | 0 | | | OpenROAD flow |
@@ -217,7 +218,8 @@ CI, `make mismatch`, runs the same offset bench over 30 samples at each
 corner in both modes with another draw (seeds 20001 to 20030), sense pair,
 self-bias, start-up circuit and trim DAC extracted, noise acting; its
 summary (scripts/mismatch_summary.tcl) is in doc/mismatch.rst. The table is
-that run of commit ebbf347.
+that run of commit ebbf347, before the last four blocks were drawn; it was
+not run again with all eight extracted.
 
 | Corner | Mode | Raw offset sigma | code_a, code_b | RANGE | Calibrated mean | Calibrated sigma | Calibrated worst |
 |---|---|---|---|---|---|---|---|
@@ -330,10 +332,12 @@ and the code after the request was within one step of the first
 
 The PNGs are written by scripts/datasheet_plots.tcl (`make datasheet-png`)
 from the data files of a whole sign-off run and from the records of `make
-model-records`. The gain, noise, compression, trim and start-up curves come
-from the CI run of commit 622a6d9. The transfer and DC-shift curves come
+model-records`. The gain, noise, compression and start-up curves come
+from the CI run of commit cbb7c28 (the trim curve, unchanged, from that of
+commit 622a6d9). The transfer and DC-shift curves come
 from model records made before the mux mode, the output path estimate, the
-T-switch and the resized core, and were not drawn again.
+T-switch, the resized core and the drawing of the last four blocks, and
+were not drawn again.
 
 | Curve | Source |
 |---|---|
@@ -353,12 +357,17 @@ T-switch and the resized core, and were not drawn again.
 | self_bias | 39.5 x 15.4 um | ![self_bias](layout/self_bias.png) |
 | startup | 21.3 x 5.2 um | ![startup](layout/startup.png) |
 | trim_dac | 41.6 x 28.2 um | ![trim_dac](layout/trim_dac.png) |
+| out_buffer | 31.6 x 32.5 um | ![out_buffer](layout/out_buffer.png) |
+| input_switches | 23.1 x 14.4 um | ![input_switches](layout/input_switches.png) |
+| swap_switches | 14.1 x 8.3 um | ![swap_switches](layout/swap_switches.png) |
+| comparator | 62.6 x 31.4 um | ![comparator](layout/comparator.png) |
 | cal_ctrl, routed | 140.16 x 137.34 um | ![cal_ctrl](layout/cal_ctrl.png) |
 
 Each drawn block passes the PDK's KLayout DRC deck and LVS in its own
-configuration (signoff/sense_pair.toml and the like). The input switches,
-output followers, swap crossbar and comparator are not drawn yet, so their
-figures come from their schematics with estimated wire loads.
+configuration (signoff/sense_pair.toml and the like), and the chain
+simulates all eight from their extractions. The blocks are not yet placed
+together, so the wires between them are still estimates
+(spice/wire_estimates.spice).
 
 ## Limits of this data
 
@@ -371,8 +380,10 @@ figures come from their schematics with estimated wire loads.
   100 C with the passives at bcs (mux mode, code 63) at nominal, and over
   30 mismatch samples down to 78.4 mV and up to 266.7 mV (`make
   level-window`, doc/crossings.rst).
-- The bandwidth misses the 2.4 GHz design aim at ss_cold (2.18 GHz).
-- The supply rejection misses 40 dB at the end codes (26.0 dB at worst).
+- The bandwidth misses the 2.4 GHz design aim at ss_cold (2.07 GHz).
+- The supply rejection misses 40 dB at the end codes (25.8 dB at worst).
+- The drawn comparator's offset sigma, 1.045 mV over 20 samples at tt,
+  misses its 1 mV budget; the calibrated offset of the chain holds with it.
 - The substrate figure comes from the schematic netlists with every body on
   one node, through a stated estimate (doc/substrate.rst).
 - The cell count of cal_ctrl above (439) is from the flow before the
