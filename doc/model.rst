@@ -113,7 +113,11 @@ There are two block runs:
   each mode.
 - The buffer run (``benches/model/buffer_block.spice``) holds one output
   buffer driven at its input by a source at the sense pair's output level
-  from the run above, into the pad load of the mode. It runs in each mode.
+  from the run above, into the pad load of the mode, with the comparator's
+  crossbar switched off on the pad as in the chain. It runs in each mode.
+  Without the crossbar the model read 2.13% more bandwidth than the
+  transistors at ff_hot once the crossbar was drawn and extracted (CI run
+  of commit d7ac579), and 1.71% with it (CI run of commit cbb7c28).
 
 Both runs drive their block inputs (trim code, calibration, centre unit,
 termination) through kit cells of the same kinds as the top level. A
