@@ -1,16 +1,9 @@
 # The merged extraction of the drawn output buffer keeps its termination
 # resistor between OUT and the switch's drain, and folds the follower and
 # the switch into one device each.
-set work [file normalize build/tests/merged_netlist_resistor]
-file delete -force $work
-file mkdir $work
-file copy build/layout/out_buffer.gds $work
-set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-set script [file normalize scripts/merged_netlist.tcl]
-set ::env(CELL) out_buffer
-set ::env(SCHEMATIC) [file normalize build/netlist/out_buffer.spice]
-cd $work
-exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > merged.log 2>@1
+source tests/merged_netlist.tcl
+set work [merge_folder merged_netlist_resistor out_buffer]
+merge_run $work out_buffer build/netlist/out_buffer.spice
 
 set resistors {}
 set follower {}

@@ -1,15 +1,8 @@
 # The merged extraction of the drawn comparator keeps four input units a
 # side, eight fingers each, as its schematic holds them.
-set work [file normalize build/tests/merged_netlist_units]
-file delete -force $work
-file mkdir $work
-file copy build/layout/comparator.gds $work
-set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-set script [file normalize scripts/merged_netlist.tcl]
-set ::env(CELL) comparator
-set ::env(SCHEMATIC) [file normalize build/netlist/comparator.spice]
-cd $work
-exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > merged.log 2>@1
+source tests/merged_netlist.tcl
+set work [merge_folder merged_netlist_units comparator]
+merge_run $work comparator build/netlist/comparator.spice
 
 set units {}
 set in [open comparator.merged.spice]
