@@ -1,38 +1,31 @@
-proberail output buffer gain from IN to OUT at 100 MHz, into the probe and into its own termination
+proberail output buffer gain from IN to OUT at 100 MHz into the pad load of the mode
+.include $ROOT/benches/pad_load.spice
+
 * SUPPLY
 vsup VDD 0 {vdd}
 vgnd VSS 0 0
 
-* ONE INPUT, TWO COPIES
-* The pad-mode copy has the termination off and the 50 ohm probe on its output. The mux-mode
-* copy has the termination on and only the pad and mux capacitance, 110 fF, on its output.
+* BUFFER AND PAD LOAD
+* In pad mode the termination is off and the 50 ohm probe sits on the pad;
+* in mux mode the termination is on and the pad is open.
 vin IN VSS dc 0.7 ac 1
-xpad VDD VSS IN OUT_PAD VSS out_buffer
-rprobe OUT_PAD VSS 50
-cpad OUT_PAD VSS 110f
-xmux VDD VSS IN OUT_MUX VDD out_buffer
-cmux OUT_MUX VSS 110f
+vterm TERM VSS {mux*vdd}
+xdut VDD VSS IN OUT TERM out_buffer
+xload VDD OUT VSS pad_load
 
 .control
-* IN is set where the pad-mode output sits at 150 mV, the level the chain is centred on.
-* Both copies then see the same IN, as they do behind the sense pair.
+* IN is set where the output sits at 150 mV, the level the chain is centred on.
 dc vin 0.3 1.3 1m
-meas dc vin_level find v(in) when v(out_pad)=0.15
+meas dc vin_level find v(in) when v(out)=0.15
 alter vin dc = $&vin_level
 
 op
 let in_mv = v(in)*1e3
-let out_pad_mv = v(out_pad)*1e3
-let out_mux_mv = v(out_mux)*1e3
-let pad_ma = v(out_pad)/50*1e3
-print in_mv out_pad_mv out_mux_mv pad_ma
+let out_mv = v(out)*1e3
+print in_mv out_mv
 
 ac lin 1 100meg 100meg
-let gain_pad = mag(v(out_pad))
-let gain_mux = mag(v(out_mux))
-let gain = gain_pad
-print gain
-let gain = gain_mux
+let gain = mag(v(out))
 print gain
 .endc
 .end

@@ -175,26 +175,4 @@ pin TERM metal1 -14.8 [expr {($term_y0 + $term_y1) / 2.0}]
 save out_buffer
 gds write out_buffer.gds
 
-# Magic writes no EXTBlock (111/0) over the resistor, so add it, 0.18 um round its poly.
-# A failed step leaves no GDS, so the build stops.
-set extblock {
-import klayout.db as db
-layout = db.Layout()
-layout.read("out_buffer.gds")
-top = layout.cell("out_buffer")
-for inst in top.each_inst():
-    if inst.cell.name.startswith("rppd"):
-        poly = db.Region(inst.cell.begin_shapes_rec(layout.layer(5, 0)))
-        area = poly.transformed(inst.cplx_trans).bbox().to_dtype(layout.dbu).enlarged(0.18)
-        top.shapes(layout.layer(111, 0)).insert(area)
-layout.write("out_buffer.gds")
-}
-set python python3
-if {[info exists ::env(PYTHON_EXE)]} {
-    set python $::env(PYTHON_EXE)
-}
-if {[catch {exec $python -c $extblock} message]} {
-    puts stderr $message
-    file delete out_buffer.gds
-}
 quit -noprompt

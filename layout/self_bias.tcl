@@ -142,27 +142,4 @@ pin NB metal3 3.0 7.4
 save self_bias
 gds write self_bias.gds
 
-# Magic writes no EXTBlock (111/0) over the resistor, so add it, 0.18 um round the poly of all three strips.
-# A failed step leaves no GDS, so the build stops.
-set extblock {
-import klayout.db as db
-layout = db.Layout()
-layout.read("self_bias.gds")
-top = layout.cell("self_bias")
-for inst in top.each_inst():
-    if inst.cell.name.startswith("rppd"):
-        poly = db.Region(inst.cell.begin_shapes_rec(layout.layer(5, 0)))
-        poly += db.Region(inst.cell.begin_shapes_rec(layout.layer(128, 0)))
-        area = poly.transformed(inst.cplx_trans).bbox().to_dtype(layout.dbu).enlarged(0.18)
-        top.shapes(layout.layer(111, 0)).insert(area)
-layout.write("self_bias.gds")
-}
-set python python3
-if {[info exists ::env(PYTHON_EXE)]} {
-    set python $::env(PYTHON_EXE)
-}
-if {[catch {exec $python -c $extblock} message]} {
-    puts stderr $message
-    file delete self_bias.gds
-}
 quit -noprompt

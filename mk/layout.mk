@@ -1,6 +1,7 @@
 # DRAWN BLOCKS
 # Each script in layout/ runs in its own folder, because the kit's device
 # generators save their cells beside the layout, and writes CELL.gds there.
+# Magic writes rppd without the kit's EXTBlock, which the next step adds.
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -8,10 +9,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 all: layout
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl scripts/rppd_extblock.tcl
 	@rm -rf $(@D)/$* && mkdir -p $(@D)/$*
 	cd $(@D)/$* && $(MAGIC) $(abspath $<) < /dev/null > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	@test -s $(@D)/$*/$*.gds || { tail -30 $(@D)/$*/magic.log; echo "magic wrote no layout for $*"; exit 1; }
+	tclsh scripts/rppd_extblock.tcl $(@D)/$*/$*.gds $*
 	cp $(@D)/$*/$*.gds $@
 
 # LAYOUT PICTURES

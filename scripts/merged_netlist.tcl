@@ -37,6 +37,16 @@ proc si {text} {
     return [expr {$value * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $unit]}]
 }
 
+# Model of an instance line: the last field before the first parameter.
+proc model_of {line} {
+    set model {}
+    foreach field [lrange $line 1 end] {
+        if {[string first = $field] >= 0} break
+        set model $field
+    }
+    return $model
+}
+
 # Devices of one group: drain and source in either order, gate, body, model
 # and length to the nanometre.
 proc group_key {drain gate source body model length} {
@@ -57,15 +67,13 @@ while {[gets $in line] >= 0} {
         set inside 1
     } elseif {$head eq ".ends"} {
         set inside 0
-    } elseif {$inside && [string match -nocase x* $head] && [llength $line] >= 6} {
-        foreach field $line {
-            if {[string match sg13_* $field] || $field in {rppd rhigh rsil}} {
-                dict set kinds $field 1
-            }
+    } elseif {$inside && [string match -nocase x* $head]} {
+        set model [model_of $line]
+        dict set kinds $model 1
+        if {[string match sg13_*mos $model] && [regexp { l=([^ ]+)} $line -> length]} {
+            lassign [lrange $line 1 4] drain gate source body
+            dict incr schematic_devices [group_key $drain $gate $source $body $model $length]
         }
-        lassign [lrange $line 1 5] drain gate source body model
-        if {![regexp { l=([^ ]+)} $line -> length]} continue
-        dict incr schematic_devices [group_key $drain $gate $source $body $model $length]
     }
 }
 close $in
@@ -166,6 +174,7 @@ file delete $cell.merged.spice
 set out [open $cell.merged.part w]
 puts $out "* $cell, extracted by Magic with parallel fingers merged; written by scripts/merged_netlist.tcl"
 set devices 0
+set written {}
 set terminals {}
 set cap_nets {}
 foreach line [device_lines $cell.raw.spice] {
@@ -207,11 +216,13 @@ foreach line [device_lines $cell.raw.spice] {
             puts $out "X$devices [join $fields " "] pre_layout=0"
             incr devices
         }
+        dict set written [lindex $line 5] 1
     } elseif {[string match {[XR]*} $line]} {
         # Resistors and capacitors of the kit, as Magic writes them
         foreach net [lrange $line 1 2] { dict set terminals $net 1 }
         puts $out $line
         incr devices
+        dict set written [model_of $line] 1
     } elseif {[string match C* $line]} {
         foreach net [lrange $line 1 2] { dict set cap_nets $net 1 }
         puts $out $line
@@ -247,16 +258,6 @@ foreach port $ports {
         lappend missing $port
     }
 }
-set written {}
-set in [open $cell.merged.part]
-while {[gets $in line] >= 0} {
-    if {[string match {[XR]*} $line]} {
-        foreach field $line {
-            dict set written $field 1
-        }
-    }
-}
-close $in
 foreach kind [dict keys $kinds] {
     if {![dict exists $written $kind]} {
         puts stderr "merged_netlist: the schematic of $cell holds $kind, and the extraction none"
