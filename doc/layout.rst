@@ -96,12 +96,14 @@ The extracted wiring of the buffer (signoff's own extraction, 41 devices)
 is 10.1 fF on IN (3.0 fF to OUT, 3.3 fF to VDD, 3.8 fF to VSS), 64.9 fF on
 OUT (50.2 fF of it to VDD between neighbouring strips of MB, 9.6 fF to VSS)
 and 52.3 fF on NT (46.9 fF to VSS). The schematic no longer holds the 20 fF
-estimate on OUT. The buffer's row takes IN where the pad-mode output sits
-at 150 mV and reads the gain at 100 MHz into the probe with the termination
-off and into the termination alone. Its limit, 0.41, is what the chain's
+estimate on OUT. The buffer's row takes IN where the output sits at
+150 mV and reads the gain at 100 MHz into the project's pad load of each
+mode (``benches/pad_load.spice``): the probe with the termination off, and
+the open pad with the termination on. Its limit, 0.41, is what the chain's
 -10 dB leaves the buffer once the sense pair sits at its own 0.80 limit and
-the 2 ohm path divides into 50 ohm. The extracted worst case is 0.530 at
-ff_hot (0.559 at tt, 0.577 at ss_cold).
+the 2 ohm path divides into 50 ohm. The extracted worst case is 0.534 at
+ff_hot in mux mode (0.559 at tt, 0.577 at ss_cold). The narrow follower of
+the planted fault buffer_width reads 0.307 there.
 
 The input switches are drawn as two halves mirrored about the REF rail on
 the centre line. In the tap half MST1 and MST2 sit side by side in one row,
@@ -441,5 +443,6 @@ PDK and tool traps
   stretched.
 - A pin label over a via is moved onto the via layer, so pins are placed
   off vias.
-- Magic writes rppd without EXTBlock (111/0). The self-bias script adds it
-  with KLayout's Python module and deletes the GDS if that step fails.
+- Magic writes rppd without EXTBlock (111/0). ``scripts/rppd_extblock.tcl``
+  adds it with KLayout's Python module after Magic for every drawn block,
+  and deletes the GDS if that step fails.

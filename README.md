@@ -118,7 +118,7 @@ and parts that are not built stand in signoff/pending, which CI prints.
 | self_bias | 39.5 x 15.4 | loop current 24 to 51 uA, 20 to 60 uA | signoff/self_bias.toml |
 | startup | 21.3 x 5.2 | bias start-up, 2 us max | signoff/startup.toml |
 | trim_dac | 41.6 x 28.2 | step linearity over 10 mismatch samples, +-0.5 LSB | signoff/trim_dac.toml |
-| out_buffer | 31.6 x 32.5 | gain IN to OUT at 100 MHz 0.530 at ff_hot, 0.41 min | signoff/out_buffer.toml |
+| out_buffer | 31.6 x 32.5 | gain IN to OUT at 100 MHz into each mode's pad load 0.534 at ff_hot, 0.41 min | signoff/out_buffer.toml |
 | input_switches | 23.1 x 14.4 | TAP to G1 and REF to G2 38.8 ohm at ss_cold, 50 ohm max | signoff/input_switches.toml |
 | swap_switches | 14.1 x 8.3 | each crossbar path 85.7 ohm at ss_cold, 640 ohm max | signoff/swap_switches.toml |
 | comparator | 62.6 x 31.4 | offset sigma over 20 mismatch samples at tt 1.045 mV, 1 mV max, not met | signoff/comparator.toml |
