@@ -695,6 +695,12 @@ run`` of each configuration in the CI run of commit cbb7c28 (doc/ci_budget.rst);
        chain's comparator bench read two of its +-0.5 mV steps wrong, so
        the first drawing stands. The chain's calibrated offset reads
        -0.69 mV at worst (tt, sample 6).
+   * - new
+     - The documents gave the first cut's 3.6 ns as the drawn comparator's
+       decision time at ss_cold.
+     - Withdrawn; 4.0 ns is the logic's DEC budget, and a late vote reads
+       the held decision on the same trial code.
+     - Documents only; no run.
 
 Before and after, worst of the three corners (before: CI run of commit
 2bee68e with four blocks drawn; after: CI run of commit cbb7c28 with

@@ -69,8 +69,8 @@ take CLK at the top level ahead of this block's tree.
    * - dec
      - 4.0 ns max, 0 ns min after the falling edge
      - the comparator evaluates while CLK is low and holds DEC through the
-       high phase. 3.6 ns is its decision time at ss_cold, and 0.4 ns covers
-       the clock inverter and gate ahead of it and the buffer after it.
+       high phase. The 4.0 ns is the logic's budget, not the comparator's
+       decision time (cal_ctrl, section Pins, dec).
    * - rst_n
      - 5 ns max to the synchronizer, no hold check
      - asserts asynchronously and is released through the two-stage

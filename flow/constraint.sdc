@@ -29,8 +29,8 @@ set_load 0.02 [all_outputs]
 
 # COMPARATOR DECISION
 # The comparator evaluates while CLK is low and holds DEC through the high
-# phase, so DEC counts from the falling edge. The 4.0 ns cover its 3.6 ns
-# decision at the slow corner and the kit buffer after it.
+# phase, so DEC counts from the falling edge. The 4.0 ns is the logic's
+# budget, not the comparator's decision time (cal_ctrl, section Pins, dec).
 set_input_delay -clock clk -clock_fall -max 4.0 $decision_ports
 set_input_delay -clock clk -clock_fall -min 0.0 $decision_ports
 

@@ -33,7 +33,7 @@ module cal_ctrl_tb;
   // CHAIN AND COMPARATOR
   real vin_offset;            // V at the chain input
   real cmp_offset;            // V at the comparator input
-  real decision_ns = 3.6;     // slow corner
+  real decision_ns = 3.6;     // inside the 4.0 ns DEC budget
   bit  flips_on = 1'b0;
   int  flip_seed;
   int  flip_slot = 4;

@@ -3,10 +3,9 @@ Setup slack from DEC at the slow corner
 
 The first routed cal_ctrl missed setup at the slow corner (1.08 V, 125 C,
 5% derate) by 0.316 ns on 17 endpoints, all from DEC into the trim, code_a
-and code_b registers. DEC is budgeted 4.0 ns after the falling edge (the
-comparator's 3.6 ns decision time at ss_cold and its clock gate and
-buffer), so it reaches the port 9.0 ns after the rising edge that launched
-the cycle, and 0.92 ns remain for the logic behind it.
+and code_b registers. DEC is budgeted 4.0 ns after the falling edge, so it
+reaches the port 9.0 ns after the rising edge that launched the cycle, and
+0.92 ns remain for the logic behind it.
 
 Cause
 -----
