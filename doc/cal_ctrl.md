@@ -12,7 +12,7 @@ from a register, and the logic comes out of reset with code 32 and CAL high.
 |---|---|---|---|---|
 | clk | in | 1 | rising edge | 100 MHz, 50% duty. The comparator evaluates while clk is low. |
 | rst_n | in | 1 | active low | Asserts asynchronously and is released through two synchronizer stages. It must be held low until VDD is valid (the benches release it 50 ns after VDD reaches 90%). |
-| dec | in | 1 | high: trial above the null in search A | Comparator decision, sampled on the rising edge and held by the comparator through the high phase. The logic's budget for it is 4.0 ns after the falling edge (Calibration logic through OpenROAD, section Constraints), but at ss_cold the drawn comparator does not decide inputs of 1 mV and under within it. The search tolerates this: the first decision of each trial is discarded and DEC is held, so a voted decision that is not yet renewed when it is sampled is the one made a cycle before, on the same trial code. |
+| dec | in | 1 | high: trial above the null in search A | Comparator decision, sampled on the rising edge and held by the comparator through the high phase. The logic's budget for it is 4.0 ns after the falling edge (Calibration logic through OpenROAD, section Constraints), but at ss_cold the drawn comparator does not decide inputs of 1 mV and under within it. The search tolerates this because the first decision of each trial is discarded and DEC is held: a vote sampled before DEC is renewed reads the decision made a cycle before, on the same trial code. |
 | recal | in | 1 | rising edge | Request for a new calibration. It passes two synchronizer stages and must stay high for at least two clock cycles. |
 | mux_mode | in | 1 | high: mux mode | Output mode of the analog block, which takes the same signal on its MUX pin. It passes two synchronizer stages, and either edge starts a new calibration. |
 | override_en | in | 1 | active high | Code override. It passes two synchronizer stages. |
@@ -103,8 +103,7 @@ is the chain gain times the input offset less (code - 32) times the trim step,
 inverted by the swap and shifted by the comparator offset. The gain, the step and the
 comparator offset are read from the Verilog-A model (model/proberail.va, modules
 proberail_chain and proberail_comparator), and the bench fails when the model is
-missing. dec is unknown from each falling edge for 3.6 ns, a delay inside the 4.0 ns
-budget, and for 4.8 ns in the case of a late decision.
+missing. dec is unknown from each falling edge for 3.6 ns unless a case sets it.
 
 The testbench checks cal, swap, cmp_en, done, trim, code_a, code_b and range at every
 cycle of each case against the sequence above:
